@@ -1,0 +1,25 @@
+* Whole-circuit fixture: supplies, references, clock, die and load
+
+* corner's own MIM unit, so the die centres on the corner's Cref
+.param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
+.param cref_corner = {20*cap_unit}
+.param cf_corner = {20*cap_unit}
+.param vp_nominal = 0.9
+
+* supply ramped from zero
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vss vss 0 0
+
+* system references through their decoupling
+Vcm_ref vcm_src 0 {0.6 + 0}
+Rcm_ref vcm_src vcm 100
+Ccm_ref vcm 0 100n
+Vp_ref vrefp_src 0 {0.9 + 0}
+Rp_ref vrefp_src vrefp 100
+Cp_ref vrefp 0 100n
+
+* die at Cref + dc_f, output into the next stage
+Xdie exc sense sensor cx={cref_corner + dc_f}
+Cload out 0 35p
+
+Xdut vdd vss vcm vrefp clk exc sense out readout

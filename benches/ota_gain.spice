@@ -1,0 +1,95 @@
+* ota block bench: DC gain against output level, gain-bandwidth, reset-loop phase margin
+*
+* The OTA is biased by the real bias cell.  Its loop is closed for DC only:
+* INN = V(N) - Vsh through a 1 GH inductor, so OUT settles at VCM + Vsh and the
+* input common mode stays at VCM.  For AC the inductor is open and INN is
+* driven by Vac through 1 F, so V(OUT)/V(INN) is the open-loop gain with the
+* reset-loop load on OUT: 35 pF to ground, and 250 ohm (the auto-zero switch)
+* in series with Cos = 25 pF to N.  The loop is broken at INN, so
+* -V(N)/V(INN) is the reset-loop gain (unity-gain follower fed back from N).
+* The OTA input capacitance, left off N by the break, is a few pF beside Cos.
+*
+* Figures
+*   gain_015_db, gain_060_db, gain_115_db  DC gain (0.1 Hz) with OUT at 0.15, 0.6, 1.15 V
+*   gain_min_db   smallest DC gain with OUT from 0.15 V to 1.15 V in 50 mV steps
+*   ugf_mhz       unity-gain frequency of the -20 dB/decade slope, |A(f)| f at
+*                 100 kHz with OUT at 0.6 V (gm1 / (2 pi Cc)); the settling budget uses it
+*   fc_reset_mhz  crossover of the reset-loop gain (above ugf_mhz: the zero of
+*                 the nulling resistor lifts the gain near it)
+*   pm_reset_deg  phase margin of the reset loop at that crossover
+*   servo_err_mv  largest distance of OUT from its intended level (a check)
+*   ota_idd_ua, bias_idd_ua   supply currents with OUT at 0.6 V
+
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+XB vddb 0 vbp vbn bias
+XO vdd 0 inp inn out vbp vbn ota
+VCM inp 0 {0.6 + 0}
+CL out 0 35p
+RAZ out n 250
+COS n 0 25p
+Efb fb 0 n 0 1
+Vsh fb fbs dc 0
+Lb fbs inn 1e9
+Cb inn acs 1
+Vac acs 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set ob_gmin = 1000
+set ob_serr = 0
+foreach sh -0.45 -0.40 -0.35 -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55
+  alter vsh dc = $sh
+  op
+  let err = abs(v(out) - 0.6 - $sh)*1000
+  if err > $ob_serr
+    set ob_serr = "$&err"
+  end
+  let iota = -i(vdd)*1e6
+  let ibias = -i(vddb)*1e6
+  set ob_iota = "$&iota"
+  set ob_ibias = "$&ibias"
+  ac dec 20 0.1 1e9
+  let av = db(v(out)/v(inn))
+  meas ac a0 find av at=0.1
+  if a0 < $ob_gmin
+    set ob_gmin = "$&a0"
+  end
+  if $sh = -0.45
+    set ob_g015 = "$&a0"
+  end
+  if $sh = 0.00
+    set ob_g060 = "$&a0"
+    let lg = -v(n)/v(inn)
+    let lgdb = db(lg)
+    let lgph = 180/pi*cph(lg)
+    meas ac fc when lgdb=0
+    meas ac phc find lgph at=fc
+    let gbwv = abs(v(out)/v(inn))*frequency
+    meas ac gbw find gbwv at=1e5
+    let pm = 180 + phc
+    let fcm = fc/1e6
+    let ugf = gbw/1e6
+    set ob_pm = "$&pm"
+    set ob_fcm = "$&fcm"
+    set ob_ugf = "$&ugf"
+    set ob_iddo = $ob_iota
+    set ob_iddb = $ob_ibias
+  end
+  if $sh = 0.55
+    set ob_g115 = "$&a0"
+  end
+  destroy all
+end
+echo "gain_015_db = $ob_g015"
+echo "gain_060_db = $ob_g060"
+echo "gain_115_db = $ob_g115"
+echo "gain_min_db = $ob_gmin"
+echo "ugf_mhz = $ob_ugf"
+echo "fc_reset_mhz = $ob_fcm"
+echo "pm_reset_deg = $ob_pm"
+echo "servo_err_mv = $ob_serr"
+echo "ota_idd_ua = $ob_iddo"
+echo "bias_idd_ua = $ob_iddb"
+.endc
+.end

@@ -1,0 +1,121 @@
+Phase generator timing
+
+* ramp the supplies and feed the reference
+Vsup vdd 0 PWL(0 0 1u {vdd})
+Vdrv vdrv 0 PWL(0 0 1u {vdd})
+Vref refs 0 {0.9 + 0}
+Rref refs vrefp 100
+Cref vrefp 0 100n
+Vcm vcm 0 {0.6 + 0}
+
+* drive CLK through 50 ohm, high for phase 1
+Vclk clks 0 PULSE(0 {vdd} 2u 5n 5n 4.995u 10u)
+Rclk clks clk 50
+
+* place the generator
+Xpg vdd 0 clk p1 p1b p1e p1eb p2 p2b drv drvb phasegen
+
+* load the phases with the switch gates they drive
+Cp1 p1 0 150f
+Cp1b p1b 0 150f
+Cp1e p1e 0 250f
+Cp1eb p1eb 0 250f
+Cp2 p2 0 80f
+Cp2b p2b 0 80f
+
+* load DRV and DRVB with the two drivers, on their own supply
+Xexc vdrv vrefp 0 drvb exc driver
+Xrefd vdrv vrefp 0 drv refd driver
+Cexc exc vcm 5p
+Crefd refd vcm 5p
+
+.control
+set num_threads=1
+save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(drv) v(drvb) i(vsup)
+
+* run two periods
+* Tighten the step control, because the default places the ns edges up to 0.5 ns off.
+option trtol=1
+tran 1n 23u
+
+* take every crossing at half the supply
+meas tran vdd_end find v(vdd) at=15u
+let vhalf = vdd_end / 2
+let vlow = vdd_end * 0.1
+let vhigh = vdd_end * 0.9
+
+* time the edges after CLK falls at 17 us
+meas tran p1e_f when v(p1e)=$&vhalf fall=1 td=16u
+meas tran p1eb_r when v(p1eb)=$&vhalf rise=1 td=16u
+meas tran p1_f when v(p1)=$&vhalf fall=1 td=16u
+meas tran p1b_r when v(p1b)=$&vhalf rise=1 td=16u
+meas tran p2_r when v(p2)=$&vhalf rise=1 td=16u
+meas tran p2b_f when v(p2b)=$&vhalf fall=1 td=16u
+meas tran drv_f when v(drv)=$&vhalf fall=1 td=16u
+meas tran drvb_r when v(drvb)=$&vhalf rise=1 td=16u
+
+* time the edges after CLK rises at 22 us
+meas tran p2_f when v(p2)=$&vhalf fall=1 td=21u
+meas tran p2b_r when v(p2b)=$&vhalf rise=1 td=21u
+meas tran p1_r when v(p1)=$&vhalf rise=1 td=21u
+meas tran p1b_f when v(p1b)=$&vhalf fall=1 td=21u
+meas tran p1e_r when v(p1e)=$&vhalf rise=1 td=21u
+meas tran p1eb_f when v(p1eb)=$&vhalf fall=1 td=21u
+meas tran drv_r when v(drv)=$&vhalf rise=1 td=21u
+meas tran drvb_f when v(drvb)=$&vhalf fall=1 td=21u
+
+* time the 10 to 90 percent edges of P1E, the heaviest load
+meas tran p1e_fall_a when v(p1e)=$&vhigh fall=1 td=16u
+meas tran p1e_fall_b when v(p1e)=$&vlow fall=1 td=16u
+meas tran p1e_rise_a when v(p1e)=$&vlow rise=1 td=21u
+meas tran p1e_rise_b when v(p1e)=$&vhigh rise=1 td=21u
+
+* average the supply current over one whole period
+meas tran idd_avg avg i(vsup) from=12.5u to=22.5u
+
+* order the P1 and P1E edges
+* The gaps use the P1 or P1E edge nearest to P2, and the DRV delay the later one.
+let p1_low = p1_f
+if p1e_f gt p1_f
+  let p1_low = p1e_f
+end
+let p1_first = p1_r
+let p1_high = p1e_r
+if p1e_r lt p1_r
+  let p1_first = p1e_r
+  let p1_high = p1_r
+end
+
+* compare each phase with its complement
+let skew0 = abs(p1_f - p1b_r)
+let skew1 = abs(p1_r - p1b_f)
+let skew2 = abs(p1e_f - p1eb_r)
+let skew3 = abs(p1e_r - p1eb_f)
+let skew4 = abs(p2_r - p2b_f)
+let skew5 = abs(p2_f - p2b_r)
+let skew6 = abs(drv_f - drvb_r)
+let skew7 = abs(drv_r - drvb_f)
+compose skews values $&skew0 $&skew1 $&skew2 $&skew3 $&skew4 $&skew5 $&skew6 $&skew7
+let edge_fall = p1e_fall_b - p1e_fall_a
+let edge_rise = p1e_rise_b - p1e_rise_a
+compose edges values $&edge_fall $&edge_rise
+
+* report in ns and uA
+let gap_p1_p2_ns = (p2_r - p1_low) * 1e9
+let gap_p2_p1_ns = (p1_first - p2_f) * 1e9
+let early_p1e_ns = (p1_f - p1e_f) * 1e9
+let drv_delay_ns = (drv_f - p2_r) * 1e9
+let drv_after_p1_ns = (drv_r - p1_high) * 1e9
+let skew_max_ns = vecmax(skews) * 1e9
+let edge_max_ns = vecmax(edges) * 1e9
+let idd_ua = -idd_avg * 1e6
+echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
+echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
+echo "early_p1e_ns = $&early_p1e_ns"
+echo "drv_delay_ns = $&drv_delay_ns"
+echo "drv_after_p1_ns = $&drv_after_p1_ns"
+echo "skew_max_ns = $&skew_max_ns"
+echo "edge_max_ns = $&edge_max_ns"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

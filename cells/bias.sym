@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 60 -50 60 50 {}
+L 4 60 50 -60 50 {}
+L 4 -60 50 -60 -50 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
+L 4 -80 -30 -60 -30 {}
+T {VDD} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VSS dir=inout}
+L 4 -80 -10 -60 -10 {}
+T {VSS} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VBP dir=out}
+L 4 -80 10 -60 10 {}
+T {VBP} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VBN dir=out}
+L 4 -80 30 -60 30 {}
+T {VBN} -55 24 0 0 0.2 0.2 {}
+T {@symname} -55 -75 0 0 0.3 0.3 {}
+T {@name} -55 55 0 0 0.2 0.2 {}

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before any circuit
+was drawn, and a second reading of the plan added the range_fsm case (R-1).
+Each finding below is kept with the run that now covers it. A status of
+"met" means the named run holds the limit at every corner it names, on the
+schematic. Figures are from the runs named in the results table of the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-1
+     - Noise at ff_hot. A 5 pF Cos freezes kT/(Cos + Cin) of 34 uV on the
+       inverting input when S_AZ opens, and the amplifier's noise in the
+       integrate phase was left out, giving 1.3 fF.
+     - serious
+     - Cos and Cc of 25 pF each. The noise bench sums three held
+       configurations: V(N) - V(SENSE) with every reset switch on, V(SENSE)
+       with S_AZ open and S_X on, and OUT in integrate.
+     - noise row at every corner. Open: the first-cut amplifier and bias
+       put too much noise on N and OUT, see signoff/pending.
+   * - DR-2
+     - Output range. The MIM moves about 12 % with the cap corner and the die
+       does not, so a fixed die pushes OUT to 0.18 V or 1.14 V, where 60 dB
+       of gain gives about 1.2 mV of INL.
+     - serious
+     - Every bench sets the die from the corner's MIM parameters as Cref + dC.
+       OTA gain of 70 dB or more and S_FB conduction over 0.15 V to 1.15 V.
+     - transfer bench (function, inl) at every corner; the OTA gain against
+       output level and the S_FB resistance sweep in the block benches.
+       The run with a nominal die at both cap corners is not made yet.
+   * - DR-3
+     - Regular PMOS thresholds of 0.8 V to 1.1 V leave S_FB dead from 0.83 V
+       to 1.2 V at ss_cold, and a regular driver pull-up with 0.9 V across
+       it stays below threshold.
+     - serious
+     - S_FB is an LVT transmission gate and the driver pull-ups are
+       pfet_01v8_lvt. The PMOS halves of S_X, S_AZ and S_P only balance
+       charge.
+     - settling and transfer at ss_cold; S_FB resistance sweep and driver
+       edges at ss_cold in the block benches.
+   * - DR-4
+     - Droop. With a 5 pF Cos, charge into N reaches OUT at 1.2 mV/fC, and
+       S_AZ at negative full scale leaks in subthreshold with its gate only
+       0.19 V below its terminal.
+     - serious
+     - Separate leakage budgets for SENSE and N, Cos of 25 pF, and S_AZ as a
+       T-switch whose middle node is held at VCM while it is open, so the
+       device on N sees no voltage across it. The droop bench holds both
+       signs.
+     - droop row at ff_hot, both signs: met.
+   * - DR-5
+     - Reset-loop stability. In reset OUT also drives Cos + Cin through S_AZ,
+       about 60 pF, and R_AZ (Cos + Cin) adds a pole. An OTA sized for 35 pF
+       gives 52 degrees at ff_hot.
+     - serious
+     - Phase margin budgeted at the full load with Cc at its low corner.
+       S_AZ is four transmission gates in parallel on each side of the
+       T-switch to keep its pole well above the crossover.
+     - stability row, reset and integrate loops with their real loads, at
+       every corner.
+   * - DR-6
+     - Start-up figure. A multiplier stuck at zero is within 2 % of its own
+       final value at once and passes, and a good one that settles before
+       VDD reaches 90 % prints a negative time.
+     - serious
+     - The reference is a forced-start run at the same corner. The figure is
+       0 when already settled. When the current never reaches half of the
+       reference, or never settles, the figure is the whole run after VDD
+       reaches 90 % (60 us or more), a lower bound that fails the row.
+     - startup row at every corner and both ramps, and the planted fault
+       that disconnects the start-up branch.
+   * - DR-7
+     - Small-signal decks of the integrate configuration. SENSE and N have
+       no DC path, so gmin and the amplifier rails set the operating point,
+       and the noise and loop gain read wrong.
+     - serious
+     - A DC path from SENSE to VCM and from N to OUT in those decks only,
+       analyses from 1 kHz, and no figure when OUT at the operating point is
+       more than 20 mV from VCM. The plan's 1 Tohm could not hold the
+       junction leakage at ff_hot (about 5 pA on N), so the paths are 1 Gohm
+       with gmin lowered to 1 fS. Their pole lies below 10 Hz and their noise
+       adds under 1 uV.
+     - stability and noise benches print the operating-point error and
+       refuse a figure beyond 20 mV.
+   * - DR-8
+     - Rows stated on the extracted layout (offset, settling, droop) could
+       pass on the schematic alone.
+     - serious
+     - The drawn core gets its layout key and its own configuration of kind
+       analog. Until then the pending list says that these rows are judged
+       on the schematic.
+     - core-layout in signoff/pending. Open until the core is drawn.
+   * - DR-9
+     - Settling feedback factor. With Cx = Cref + 2 pF, cap high and the
+       Cos to Cin divider, beta is 0.17, not 0.19.
+     - minor
+     - Unity-gain frequency of 3.2 MHz or more at ss_cold.
+     - settling row at ss_cold.
+   * - DR-10
+     - Offset budget. The Cref mismatch of 0.47 fF is one sigma, so 0.25 mV
+       at three sigma.
+     - minor
+     - The budget states three sigma.
+     - offset row, 30 mismatch samples at every corner.
+   * - R-1
+     - range_fsm had ports but no behaviour. "Under" could be read as the
+       output below its lower limit or as a signal too small, and with the
+       second reading a clipped output at -4 pF on 5 pF stays clipped.
+     - serious
+     - over and under are defined on abs(VOUT - VCM) with under below a
+       tenth of over, with a transition table, reset state, cf_sel
+       encoding, update edge and the sample that range describes.
+     - Written into the range_fsm description. The block and its testbench
+       are not built yet and stand in signoff/pending.
