@@ -2,6 +2,9 @@ Readout droop over a 100 us hold at both full-scale signs
 .include spice/readout.spice
 .include benches/sensor.spice
 .include benches/fixture.spice
+
+* die at the corner's Cref + dc_f
+Xdie exc sense sensor cx={cref_corner + dc_f}
 .param dc_f=2e-12
 
 * four periods, the references recover, then CLK held low from 45 us

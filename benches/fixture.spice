@@ -1,4 +1,4 @@
-* Whole-circuit fixture: supplies, references, clock, die and load
+* Whole-circuit fixture: supplies, references and load
 
 * corner's own MIM unit, so the die centres on the corner's Cref
 .param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
@@ -18,8 +18,7 @@ Vp_ref vrefp_src 0 {0.9 + 0}
 Rp_ref vrefp_src vrefp 100
 Cp_ref vrefp 0 100n
 
-* die at Cref + dc_f, output into the next stage
-Xdie exc sense sensor cx={cref_corner + dc_f}
+* output into the next stage
 Cload out 0 35p
 
 Xdut vdd vss vcm vrefp clk exc sense out readout

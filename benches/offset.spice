@@ -2,6 +2,9 @@ Readout output offset with the die at the corner's Cref
 .include spice/readout.spice
 .include benches/sensor.spice
 .include benches/fixture.spice
+
+* die at the corner's Cref + dc_f
+Xdie exc sense sensor cx={cref_corner + dc_f}
 .param dc_f=0
 
 * clock high is reset; sampled at the end of the fifth integrate, once the

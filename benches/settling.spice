@@ -2,6 +2,9 @@ Readout settling of a full-scale step into 35 pF
 .include spice/readout.spice
 .include benches/sensor.spice
 .include benches/fixture.spice
+
+* die at the corner's Cref + dc_f
+Xdie exc sense sensor cx={cref_corner + dc_f}
 .param dc_f=2e-12
 
 * clock high is reset; the fifth integrate phase is recorded, once the

@@ -2,6 +2,9 @@ Readout supply current over one clock period
 .include spice/readout.spice
 .include benches/sensor.spice
 .include benches/fixture.spice
+
+* die at the corner's Cref + dc_f
+Xdie exc sense sensor cx={cref_corner + dc_f}
 .param dc_f=0
 
 * clock high is reset; the fifth period is averaged

@@ -73,3 +73,25 @@ of the integrate-phase output noise showed the bias network reaching the OTA
 through VBP (about half of the noise power) and the NMOS mirror of the first
 stage (about a third). The plan's budget of 2.5 kT/Cc for the amplifier
 assumed the input pair alone.
+
+Input pair short of gm at 70 uA
+-------------------------------
+
+With the plan's 70 uA in the first stage the unity-gain frequency stayed
+under 3.2 MHz at ss_cold. The pfet_01v8_lvt pair only reaches a gm/Id of
+about 15 at any practical size, so 0.7 mS needs about 50 uA a side. The
+first stage runs at 100 uA and the second at 200 uA, which keeps the OTA
+near 300 uA at tt. The wide pair brings 2.4 pF to 3.3 pF of input
+capacitance against the 1.3 pF that the plan's beta of 0.17 assumed, so
+beta times the unity-gain frequency at ss_cold is 0.57 MHz against the
+0.50 MHz that the settling budget needs.
+
+Start-up fault read as a broken bench
+-------------------------------------
+
+The planted fault that cuts the start-up branch left the bias at a few pA,
+and the start-up script printed no figure. signoff counts a missing figure as
+an error of the bench, not a failed row, so the fault was not caught. A dead
+or unsettled bias now reports the whole run after VDD reaches 90 % (60 us or
+more), a lower bound that fails the 20 us row, and the fault is caught at
+every corner.

@@ -1,0 +1,32 @@
+Readout transfer with a nominal 5 pF die over -2 pF to +2 pF
+.include spice/readout.spice
+.include benches/sensor.spice
+.include benches/fixture.spice
+
+* nominal die whatever the cap corner
+Xdie exc sense sensor cx={5p + dc_f}
+.param dc_f=0
+
+* clock high is reset; sampled at the end of the fifth integrate, once the
+* references have recovered from the power-up charge (10 us time constant)
+Vclk clk_src 0 pulse({vdd} 0 5u 5n 5n 4.995u 10u)
+Rclk clk_src clk 50
+
+* ideal slope VP/Cf in V/pF, read back as a node
+Videal ideal 0 {vp_nominal/cf_corner*1e-12}
+Rideal ideal 0 1meg
+
+.control
+set num_threads=1
+save out ideal
+foreach dc -2e-12 -1.5e-12 -1e-12 -0.5e-12 0 0.5e-12 1e-12 1.5e-12 2e-12
+  alterparam dc_f = $dc
+  reset
+  tran 20n 49.99u 49u
+  let vo = v(out)[length(v(out)) - 1]
+  echo "transfer_point dc_f=$dc vout_v=$&vo"
+end
+let slope = v(ideal)[0]*1e12
+echo "transfer_ideal slope_v_per_f=$&slope"
+.endc
+.end

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Plot the transfer and settling curves for the README.
+
+Usage: python3 doc/plots.py TRANSFER_RUN SETTLING_RUN
+where each argument is a run folder left by signoff (for example
+build/signoff/readout/spec/transfer/tt). The PNG files go to doc/figures/.
+"""
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "figures")
+
+
+def transfer(folder, label):
+    points = []
+    for line in open(os.path.join(folder, "run.log")):
+        match = re.match(r"transfer_point dc_f=(\S+) vout_v=(\S+)", line)
+        if match:
+            points.append((float(match.group(1)), float(match.group(2))))
+    if len(points) < 3:
+        sys.exit(f"plots: no transfer points in {folder}")
+    dc, vout = (np.array(column) for column in zip(*sorted(points)))
+    slope, offset = np.polyfit(dc, vout, 1)
+    residual = vout - (offset + slope * dc)
+
+    # plot output and residual
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(dc * 1e12, vout, "o-")
+    top.set_ylabel("VOUT (V)")
+    top.set_title(f"Transfer, schematic, {label}")
+    top.grid(True)
+    bottom.plot(dc * 1e12, residual * 1e3, "s-")
+    bottom.set_xlabel("Cx - Cref (pF)")
+    bottom.set_ylabel("INL (mV)")
+    bottom.grid(True)
+    figure.tight_layout()
+    path = os.path.join(OUT, "transfer.png")
+    figure.savefig(path, dpi=90)
+    print(f"plots: wrote {path}")
+
+
+def settling(folder, label):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for name in ("settle_pos", "settle_neg"):
+        table = np.loadtxt(os.path.join(folder, f"{name}.dat"))
+        time, vout = table[:, 0], table[:, 1]
+        axis.plot((time - time[0]) * 1e6, vout, label=name.replace("settle_", "dC ")
+                  .replace("pos", "+2 pF").replace("neg", "-2 pF"))
+    axis.set_xlabel("time in the integrate phase (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_title(f"Settling into 35 pF, schematic, {label}")
+    axis.grid(True)
+    axis.legend()
+    figure.tight_layout()
+    path = os.path.join(OUT, "settling.png")
+    figure.savefig(path, dpi=90)
+    print(f"plots: wrote {path}")
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    os.makedirs(OUT, exist_ok=True)
+    transfer(sys.argv[1], os.path.basename(sys.argv[1].rstrip("/")))
+    settling(sys.argv[2], os.path.basename(sys.argv[2].rstrip("/")))
+
+
+if __name__ == "__main__":
+    main()
