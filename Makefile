@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test blocks clean
+.PHONY: all netlists test blocks cases clean
 
 all: netlists
 
@@ -31,6 +31,9 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym) | build
 	@! grep -n 'IS MISSING' $@ || { echo "missing symbol in $*"; exit 1; }
 	@! grep -niE 'error|unconnected' build/$*.xschem.log || { echo "xschem complained about $*"; exit 1; }
 
+# The core netlist carries its children, so it is rebuilt when one changes.
+build/core.spice: cells/ota.sch cells/tgate.sch cells/tgate_lvt.sch
+
 build:
 	mkdir -p build
 
@@ -48,6 +51,17 @@ blocks: netlists
 	    > build/blocks/$$bench.$$corner.txt 2>&1 || exit 1; \
 	  head -n 1 build/blocks/$$bench.$$corner.txt; \
 	done; done
+
+# Design review cases outside the rows: the transfer with a nominal die
+# (benches/cases.toml) at both cap corners; figures in build/cases/
+cases: netlists
+	@mkdir -p build/cases
+	@for corner in ss_cold ff_hot; do \
+	  echo "case transfer_nominal_die at $$corner"; \
+	  signoff sim benches/cases.toml transfer_nominal_die --corner $$corner --out build/cases/transfer_nominal_die.$$corner \
+	    > build/cases/transfer_nominal_die.$$corner.txt 2>&1 || exit 1; \
+	  head -n 1 build/cases/transfer_nominal_die.$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -147,3 +147,11 @@ C {devices/lab_pin.sym} 770 170 0 1 {name=l28 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 730 200 0 0 {name=l29 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 770 230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 770 200 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {MP1: W=20 L=2 nf=2: the unit that the OTA tail and load copy; L=2 for mirror accuracy} 140 40 0 0 0.2 0.2 {}
+T {MP2: same unit as XMP1, equal currents in both branches} 340 40 0 0 0.2 0.2 {}
+T {MN2: 4 units of XMN1 with XR1 in its source: K=4 sets I = 2/(un Cox (W/L) R^2) (1 - 1/2)^2} 140 240 0 0 0.2 0.2 {}
+T {MN1: W=5 L=2 unit, diode; L=2 keeps its output conductance from skewing the loop} 340 240 0 0 0.2 0.2 {}
+T {R1: W=1.41 L=33, about 7.7 kOhm: 10 uA per branch at tt} 140 440 0 0 0.2 0.2 {}
+T {MS1: W=0.42 L=15: a weak pull-up, under 1 uA, so the start-up draws little once off} 590 40 0 0 0.2 0.2 {}
+T {MS2: W=1 L=1: turns on with VBN and pulls SU down, ending the start-up} 590 240 0 0 0.2 0.2 {}
+T {MS3: W=1 L=1: pulls VBP down while SU is high, so the loop leaves its zero-current state} 790 240 0 0 0.2 0.2 {}

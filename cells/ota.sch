@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota: two-stage Miller, LVT PMOS input pair, NMOS mirror load, NMOS common-source second stage} 0 -300 0 0 0.5 0.5 {}
-T {Tail XMT = 10 VBP units (100 uA at tt), second-stage load XM6 = 20 VBP units (200 uA at tt).  INN is the inverting input.} 0 -265 0 0 0.3 0.3 {}
+T {Tail XMT = 10 VBP units (100 uA at tt), second-stage load XM6 = 20 VBP units (200 uA at tt); CF1 and CF2 bypass VBP to VDD.  INN is the inverting input.} 0 -265 0 0 0.3 0.3 {}
 T {Cc = 25 cap_mim_m3_1 units of 22.2 um x 22.2 um (1 pF each), top plates on Z; XRZ (res_high_po) is the nulling resistor.  VBN is not used here.} 0 -240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -250 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -250 30 0 0 {name=p2 lab=VSS}
@@ -282,3 +282,57 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1380 370 0 1 {name=l127 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1380 430 0 1 {name=l128 sig_type=std_logic lab=VDD}
+T {bias bypass: shunts the bias cell's noise on VBP to VDD above about 1 MHz} 1000 -400 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=CF1
+L=20
+W=60
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 -280 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 -250 0 0 {name=l204 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1320 -220 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -250 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=CF2
+L=20
+W=60
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -280 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 -250 0 0 {name=l208 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1520 -220 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=l210 sig_type=std_logic lab=VDD}
+T {CF1, CF2: pfet gate capacitors W=60 L=20 (the longest bin), 1200 um2 and up to 10 pF each; with 1/gm of the bias diode a pole near 1 MHz on VBP, where M6 turns VBP noise into output current} 1300 -180 0 0 0.2 0.2 {}
+T {MT: 10 units of the bias pfet W=20 L=2, 100 uA: 50 uA per input sets gm1; same L as the bias unit so the ratio holds} 240 -60 0 0 0.2 0.2 {}
+T {M1: LVT W=800 L=2.5 nf=40: weak inversion, gm1 near 0.74 mS at 50 uA; L=2.5 keeps flicker low} 140 100 0 0 0.2 0.2 {}
+T {M2: same as XM1, matched pair} 340 100 0 0 0.2 0.2 {}
+T {M3: W=100 L=5: overdrive near 0.14 V keeps D1 well below the tail at ff_hot, where the LVT pair leaves least room} 140 300 0 0 0.2 0.2 {}
+T {M4: same as XM3, mirror} 340 300 0 0 0.2 0.2 {}
+T {M6: 20 bias units, 200 uA: sets gm5 and slewing into the 35 pF load and the feedback network} 640 -60 0 0 0.2 0.2 {}
+T {M5: W=1400 L=1 nf=140: weak inversion, gm5 near 4.4 mS puts the second pole beyond twice the GBW; 0.15 V low output} 640 300 0 0 0.2 0.2 {}
+T {RZ: W=1.41 L=5, about 1.2 kOhm, above 1/gm5: moves the Miller zero into the left half plane} 470 160 0 0 0.2 0.2 {}
+T {Cc = 25 pF: GBW = gm1/(2 pi Cc) near 4.6 MHz at tt, for 2.5 us settling at beta 0.17 at ss_cold} 800 -30 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1460 400 0 0 {name=Cw9
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=l211 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=l212 sig_type=std_logic lab=VDD}
