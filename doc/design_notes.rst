@@ -108,16 +108,17 @@ frequency, not through the tail. Attempt 1 was withdrawn.
 Attempt 2 (in the schematics): the resistor removed and the two gate
 capacitors kept as a bypass from VBP to VDD, so that VBP sees the bias
 diode's 1/gm and about 20 pF, a pole near 1 MHz and a time constant of
-about 0.2 us. The noise bench gives 1.47 fF at tt and 1.68 fF at ff_hot,
-droop is back at 0.21 mV at ff_hot and start-up at ss_cold is 1.4 us with
-the 1 us ramp. The row stays in signoff/pending; the figures of the whole
-run are in the README.
+about 0.2 us. The CI sign-off run of 2026-12-25 (schematic) gives noise of
+1.47 fF at tt, 1.24 fF at ss_cold and 1.68 fF at ff_hot; droop is back at
+0.21 mV at ff_hot, and start-up at ss_cold is 1.37 us with the 1 us ramp and
+3.64 us with the 100 us ramp. The row stays in signoff/pending after this
+second of three attempts; the figures of the whole run are in the README.
 
 Trials for the next attempt (scratch netlists at tt, ss_cold and ff_hot,
 not in the schematics, made with the filter of attempt 1): the same
-filter with a 3 kOhm degenerated mirror, a pair with L = 1 um and bias NMOS of four times the area reached 1.01 fF at
-tt, but the degenerated mirror, and a mirror of lower
-W/L, put D1 above the tail at ff_hot, where the LVT pair leaves about 0.9 V
+filter with a 3 kOhm degenerated mirror, a pair with L = 1 um and bias
+NMOS of four times the area reached 1.01 fF at tt, but the degenerated
+mirror, and a mirror of lower W/L, put D1 above the tail at ff_hot, where the LVT pair leaves about 0.9 V
 at the tail; the operating point then latched with OUT near ground. With
 1 kOhm of degeneration the trial gave 1.10, 0.97 and 1.21 fF at tt,
 ss_cold and ff_hot. Without degeneration, the filter with a shorter nulling

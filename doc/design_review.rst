@@ -16,7 +16,7 @@ README.
      - Failing case
      - Severity
      - Fix
-     - Covered by, and status
+     - Run that checks it, and status
    * - DR-1
      - Noise at ff_hot. A 5 pF Cos freezes kT/(Cos + Cin) of 34 uV on the
        inverting input when S_AZ opens, and the amplifier's noise in the
@@ -25,8 +25,10 @@ README.
      - Cos and Cc of 25 pF each. The noise bench sums three held
        configurations: V(N) - V(SENSE) with every reset switch on, V(SENSE)
        with S_AZ open and S_X on, and OUT in integrate.
-     - noise row at every corner. Open: the first-cut amplifier and bias
-       put too much noise on N and OUT, see signoff/pending.
+     - noise row at every corner. Open: 1.68 fF at ff_hot (1.47 fF at tt,
+       1.24 fF at ss_cold) after the second of three attempts; the
+       first-stage mirror and the second-stage load put too much noise on
+       N and OUT. On signoff/pending.
    * - DR-2
      - Output range. The MIM moves about 12 % with the cap corner and the die
        does not, so a fixed die pushes OUT to 0.18 V or 1.14 V, where 60 dB
@@ -34,9 +36,11 @@ README.
      - serious
      - Every bench sets the die from the corner's MIM parameters as Cref + dC.
        OTA gain of 70 dB or more and S_FB conduction over 0.15 V to 1.15 V.
-     - transfer bench (function, inl) at every corner; the OTA gain against
-       output level and the S_FB resistance sweep in the block benches.
-       The run with a nominal die at both cap corners is not made yet.
+     - transfer bench (function, inl) at every corner: met, gain error
+       -0.047 % at worst, INL 0.030 mV at worst. OTA gain of 71.2 dB or more
+       over 0.15 V to 1.15 V and S_FB at 2.8 kOhm or less in the block
+       benches. ``make cases`` runs a nominal die at both cap corners
+       (-0.048 % and 0.018 mV at worst); CI does not run it.
    * - DR-3
      - Regular PMOS thresholds of 0.8 V to 1.1 V leave S_FB dead from 0.83 V
        to 1.2 V at ss_cold, and a regular driver pull-up with 0.9 V across
@@ -45,8 +49,9 @@ README.
      - S_FB is an LVT transmission gate and the driver pull-ups are
        pfet_01v8_lvt. The PMOS halves of S_X, S_AZ and S_P only balance
        charge.
-     - settling and transfer at ss_cold; S_FB resistance sweep and driver
-       edges at ss_cold in the block benches.
+     - settling (1.86 us) and transfer at ss_cold: met. S_FB at 2.8 kOhm
+       or less over the output range and EXC rise of 7.35 ns at ss_cold in
+       the block benches.
    * - DR-4
      - Droop. With a 5 pF Cos, charge into N reaches OUT at 1.2 mV/fC, and
        S_AZ at negative full scale leaks in subthreshold with its gate only
@@ -56,7 +61,7 @@ README.
        T-switch whose middle node is held at VCM while it is open, so the
        device on N sees no voltage across it. The droop bench holds both
        signs.
-     - droop row at ff_hot, both signs: met.
+     - droop row at ff_hot, both signs: met, 0.206 mV on the schematic.
    * - DR-5
      - Reset-loop stability. In reset OUT also drives Cos + Cin through S_AZ,
        about 60 pF, and R_AZ (Cos + Cin) adds a pole. An OTA sized for 35 pF
@@ -66,7 +71,7 @@ README.
        S_AZ is four transmission gates in parallel on each side of the
        T-switch to keep its pole well above the crossover.
      - stability row, reset and integrate loops with their real loads, at
-       every corner.
+       every corner: met, 74.7 deg at ff_hot.
    * - DR-6
      - Start-up figure. A multiplier stuck at zero is within 2 % of its own
        final value at once and passes, and a good one that settles before
@@ -76,8 +81,8 @@ README.
        0 when already settled. When the current never reaches half of the
        reference, or never settles, the figure is the whole run after VDD
        reaches 90 % (60 us or more), a lower bound that fails the row.
-     - startup row at every corner and both ramps, and the planted fault
-       that disconnects the start-up branch.
+     - startup row at every corner and both ramps: met, 3.64 us at worst.
+       The planted fault that disconnects the start-up branch is caught.
    * - DR-7
      - Small-signal decks of the integrate configuration. SENSE and N have
        no DC path, so gmin and the amplifier rails set the operating point,
@@ -104,13 +109,14 @@ README.
        Cos to Cin divider, beta is 0.17, not 0.19.
      - minor
      - Unity-gain frequency of 3.2 MHz or more at ss_cold.
-     - settling row at ss_cold.
+     - settling row at ss_cold: met, 1.86 us on the schematic.
    * - DR-10
      - Offset budget. The Cref mismatch of 0.47 fF is one sigma, so 0.25 mV
        at three sigma.
      - minor
      - The budget states three sigma.
-     - offset row, 30 mismatch samples at every corner.
+     - offset row, 30 mismatch samples at every corner: met, 1.64 mV at
+       ff_hot on the schematic.
    * - R-1
      - range_fsm had ports but no behaviour. "Under" could be read as the
        output below its lower limit or as a signal too small, and with the

@@ -67,17 +67,71 @@ estimate from .noise of three held configurations plus sampled kT/C, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
-RESULTS_TABLE
+Run: `signoff run signoff/readout.toml` in `.ci/run` on a clean clone,
+2026-12-25, schematic netlists. "Worst" is the figure furthest toward the
+limit over the corners named; the spread is over the same corners.
+
+| Row | Limit | Worst (schematic) | At | Spread over corners | Status |
+|---|---|---|---|---|---|
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.0405 % | tt | - | met |
+| function, gain error | -1 % to 1 % | -0.0470 % | ss_cold | -0.0470 to -0.0405 % (tt, ss_cold, ff_hot) | met |
+| offset, abs(mean) + 3 sigma of 30 mismatch samples | -2 mV to 2 mV | 1.64 mV | ff_hot | -0.25 to 1.64 mV (tt, ss_cold, ff_hot) | met on the schematic; stated on the extracted layout, which is not drawn yet |
+| offset_stretch | -0.5 mV to 0.5 mV | 1.64 mV | ff_hot | as above | stretch goal missed |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.0299 mV | tt | 0.0112 to 0.0299 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.86 us | ss_cold | 1.29 to 1.86 us | met on the schematic; stated on the extracted layout |
+| noise, input-referred per sample (estimate) | at most 1 fF | 1.68 fF | ff_hot | tt 1.47, ss_cold 1.24, ff_hot 1.68 fF | not met, on signoff/pending |
+| noise_stretch | at most 0.5 fF | 1.68 fF | ff_hot | as above | stretch goal missed |
+| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | 0.206 mV | ff_hot | - | met on the schematic; stated on the extracted layout |
+| supply_current, mean VDD current | at most 400 uA | 319 uA | tt | - | met |
+| stability, worse of the reset and integrate loops | at least 60 deg | 74.7 deg | ff_hot | 74.7 to 83.6 deg | met |
+| startup, bias within 2 % after VDD passes 90 % | at most 20 us | 3.64 us | ss_cold, 100 us ramp | 0 to 3.64 us (three corners, 1 us and 100 us ramps) | met |
+| model_agreement | at most 1 mV | - | - | - | not measured: the model is not built yet |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | - | - | - | not measured: range_fsm is not built yet |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 ns | - | - | - | not measured: range_fsm and its flow are not built yet |
+
+The planted fault that disconnects the bias start-up branch is caught by
+the startup row in the same run.
 
 Rows not met, and every part of the specification not built yet, are listed
 in signoff/pending, which CI prints.
+
+## Curves
+
+Both plots are from the schematic, from the transfer and settling run
+folders at tt of the CI sign-off run of 2026-12-25, drawn by doc/plots.py
+(which needs matplotlib; CI does not draw them).
+
+![Transfer at tt: VOUT against Cx - Cref, and the INL from the least-squares line](doc/figures/transfer.png)
+
+![Settling at tt: VOUT in the integrate phase for +2 pF and -2 pF into 35 pF](doc/figures/settling.png)
 
 ## Block benches
 
 These figures come from `make blocks` (benches/blocks.toml, schematic), not
 from specification rows.
 
-BLOCKS_TABLE
+Run: `make blocks` on this machine, 2026-12-24, schematic netlists.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA open-loop gain, least over OUT = 0.15 V to 1.15 V | 75.0 dB | 76.3 dB | 71.2 dB |
+| OTA unity-gain frequency | 4.56 MHz | 3.44 MHz | 6.19 MHz |
+| OTA phase margin in the reset loop, block bench | 73.8 deg | 80.8 deg | 65.1 deg |
+| OTA supply current | 298 uA | 211 uA | 443 uA |
+| S_FB on-resistance, greatest over 0.15 V to 1.15 V | 1011 ohm | 2768 ohm | 497 ohm |
+| Driver EXC rise, 10 % to 90 % | 4.69 ns | 7.35 ns | 3.69 ns |
+| Driver EXC fall, 90 % to 10 % | 2.25 ns | 2.69 ns | 2.15 ns |
+| Driver EXC settled within 0.1 % | 12.3 ns | 17.4 ns | 10.2 ns |
+| Phase gap P1 to P2 | 11.1 ns | 16.4 ns | 8.7 ns |
+| Phase gap P2 to P1 | 14.6 ns | 21.0 ns | 11.7 ns |
+| Delay from P2 to the DRV edge | 37.0 ns | 46.4 ns | 32.9 ns |
+| Greatest skew between a phase and its bar | 0.13 ns or less | 0.13 ns or less | 0.13 ns or less |
+
+`make cases` runs the transfer bench with a nominal die (Cx = 5 pF + dC,
+not moved with the MIM corner) at the cap extremes, which puts OUT nearest
+its rails (design review DR-2). Run on this machine, 2026-12-24, schematic:
+gain error -0.0476 % and INL 0.0182 mV at ss_cold, -0.0458 % and 0.0067 mV
+at ff_hot. These are not specification rows and CI does not run them.
 
 ## Getting started
 
@@ -103,7 +157,18 @@ configuration in signoff/, and prints signoff/pending.
 
 ## Run time
 
-RUNTIME_TEXT
+One whole-circuit clock period (10 us, every block on transistors) takes
+about 2.9 s of CPU time in ngspice 45 on one thread. This was measured on
+this 8-core machine on 2026-12-25 by running the offset bench at tt alone
+for five clock periods (14.1 s user time) and for one (2.7 s), and dividing
+the difference by four; the one-period run is mostly the operating point
+and the first period.
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, including
+the package installation, the netlist build, the unit tests and `signoff
+run` with every corner, 30 mismatch samples per corner and the planted
+fault) took 277 s of wall time on the same machine on 2026-12-25, of which
+the specification rows took 263 s.
 
 ## Documents
 
