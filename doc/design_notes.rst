@@ -3,6 +3,9 @@ Design notes
 
 Each entry is a failure met while the readout was built, with its cause and
 the fix. They are kept so that the same trap is not walked into twice.
+Figures in an entry come from the run it names. Where it names none, they
+come from ``signoff sim`` of the bench and corner named, on the schematic
+netlists of that time; the current figures are those of the README.
 
 Transfer points scattered by half a millivolt
 ---------------------------------------------
@@ -138,7 +141,8 @@ about 15 at any practical size, so 0.7 mS needs about 50 uA a side. The
 first stage runs at 100 uA and the second at 200 uA, which keeps the OTA
 near 300 uA at tt. The wide pair brings 2.4 pF to 3.3 pF of input
 capacitance against the 1.3 pF that the plan's beta of 0.17 assumed, so
-beta times the unity-gain frequency at ss_cold is 0.57 MHz against the
+beta times the unity-gain frequency at ss_cold is 0.57 MHz (by hand, from
+the 3.44 MHz of the OTA block bench at ss_cold) against the
 0.50 MHz that the settling budget needs.
 
 Start-up fault read as a broken bench

@@ -5,8 +5,10 @@ The plan was reviewed by reading and hand calculation before any circuit
 was drawn, and a second reading of the plan added the range_fsm case (R-1).
 Each finding below is kept with the run that now covers it. A status of
 "met" means the named run holds the limit at every corner it names, on the
-schematic. Figures are from the runs named in the results table of the
-README.
+schematic. Row figures are from the CI sign-off run of 2026-12-25 named in
+the results table of the README; block figures are from ``make blocks`` and
+nominal-die figures from ``make cases``, as the README names them. All are on
+the schematic.
 
 .. list-table::
    :header-rows: 1
