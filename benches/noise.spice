@@ -50,6 +50,8 @@ Rc_f c_f 0 1meg
 set num_threads=1
 
 * reset, every switch on: noise across Cos when S_AZ opens
+* The three samples add as independent because P1 opens S_X at least five
+* SENSE time constants after P1E opens S_AZ, as the phasegen bench shows.
 op
 let op_error_mv = (v(out) - v(vcm))*1000
 print op_error_mv

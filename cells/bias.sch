@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier (constant gm), reference 10 uA per branch at tt} 0 -260 0 0 0.5 0.5 {}
-T {VBP: gate of diode XMP1 = unit pfet_01v8 W=20 L=2 nf=2, 10 uA.  VBN: gate of diode XMN1 = unit nfet_01v8 W=5 L=2, 10 uA.} 0 -225 0 0 0.3 0.3 {}
-T {I = f(R): XMN2 is 4 units with XR1 (res_high_po) in its source.  Start-up: XMS1 pulls SU up, XMS3 pulls VBP down until VBN turns XMS2 on.} 0 -200 0 0 0.3 0.3 {}
+T {Beta-multiplier bias, 40 uA per branch at tt} 0 -260 0 0 0.5 0.5 {}
+T {VBP is the gate of diode MP1, the unit that the OTA copies, VBN the gate of diode MN1} 0 -225 0 0 0.3 0.3 {}
+T {MN2 is 4 units of MN1 with R1 in its source, the start-up branch pulls VBP down until VBN is up} 0 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -200 60 0 0 {name=p3 lab=VBP}
 C {devices/opin.sym} -200 90 0 0 {name=p4 lab=VBN}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MP1
-L=2
-W=20
+L=4
+W=40
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP2
-L=2
-W=20
+L=4
+W=40
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MN2
-L=2
-W=5
+L=8
+W=20
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 80 200 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l11 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN1
-L=2
-W=5
+L=8
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 120 400 0 0 {name=R1
 W=1.41
-L=33
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -147,11 +147,11 @@ C {devices/lab_pin.sym} 770 170 0 1 {name=l28 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 730 200 0 0 {name=l29 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 770 230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 770 200 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {MP1: W=20 L=2 nf=2: the unit that the OTA tail and load copy; L=2 for mirror accuracy} 140 40 0 0 0.2 0.2 {}
-T {MP2: same unit as XMP1, equal currents in both branches} 340 40 0 0 0.2 0.2 {}
-T {MN2: 4 units of XMN1 with XR1 in its source: K=4 sets I = 2/(un Cox (W/L) R^2) (1 - 1/2)^2} 140 240 0 0 0.2 0.2 {}
-T {MN1: W=5 L=2 unit, diode; L=2 keeps its output conductance from skewing the loop} 340 240 0 0 0.2 0.2 {}
-T {R1: W=1.41 L=33, about 7.7 kOhm: 10 uA per branch at tt} 140 440 0 0 0.2 0.2 {}
-T {MS1: W=0.42 L=15: a weak pull-up, under 1 uA, so the start-up draws little once off} 590 40 0 0 0.2 0.2 {}
-T {MS2: W=1 L=1: turns on with VBN and pulls SU down, ending the start-up} 590 240 0 0 0.2 0.2 {}
-T {MS3: W=1 L=1: pulls VBP down while SU is high, so the loop leaves its zero-current state} 790 240 0 0 0.2 0.2 {}
+T {MP1 the OTA bias unit, four times the old area for flicker} 140 40 0 0 0.2 0.2 {}
+T {MP2 matched to MP1} 340 40 0 0 0.2 0.2 {}
+T {MN2 K = 4 units of MN1} 140 240 0 0 0.2 0.2 {}
+T {MN1 L=8 and 160 um2 for flicker, the main bias noise at OUT} 340 240 0 0 0.2 0.2 {}
+T {R1 about 3.5 kOhm, 40 uA at tt, so the tail current noise is small against its current} 140 440 0 0 0.2 0.2 {}
+T {MS1 weak pull-up under 1 uA} 590 40 0 0 0.2 0.2 {}
+T {MS2 ends the start-up once VBN rises} 590 240 0 0 0.2 0.2 {}
+T {MS3 pulls VBP down while SU is high} 790 240 0 0 0.2 0.2 {}

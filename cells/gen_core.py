@@ -124,14 +124,6 @@ def main():
         mim(sheet, f"Cd{index + 1}", 150 * (index % 10), 1300 + 150 * (index // 10), UNIT_CF,
             "VSS", "VSS", "dummy ring units" if index == 0 else None)
 
-    # estimated wire loads
-    sheet.text("estimated wire loads (dropped once drawn)", 1700, 100, 0.3)
-    loads = [("SENSE", "150f"), ("N", "60f"), ("P", "40f"), ("OUT", "80f"),
-             ("AZM", "20f"), ("REFD", "60f")]
-    for index, (net, value) in enumerate(loads):
-        sheet.place("capa.sym", 1700 + 120 * index, 250, f"name=Cw{index + 1} value={value}",
-                    {"p": net, "m": "VSS"})
-
     # ports
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "VCM"), ("iopin", "SENSE"),
              ("opin", "OUT"), ("iopin", "REFD"), ("iopin", "VBP"), ("iopin", "VBN"),

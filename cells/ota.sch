@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ota: two-stage Miller, LVT PMOS input pair, NMOS mirror load, NMOS common-source second stage} 0 -300 0 0 0.5 0.5 {}
-T {Tail XMT = 10 VBP units (100 uA at tt), second-stage load XM6 = 20 VBP units (200 uA at tt); CF1 and CF2 bypass VBP to VDD.  INN is the inverting input.} 0 -265 0 0 0.3 0.3 {}
-T {Cc = 25 cap_mim_m3_1 units of 22.2 um x 22.2 um (1 pF each), top plates on Z; XRZ (res_high_po) is the nulling resistor.  VBN is not used here.} 0 -240 0 0 0.3 0.3 {}
+T {Two-stage Miller OTA} 0 -300 0 0 0.5 0.5 {}
+T {Tail and second-stage load copy the bias unit, CF1 and CF2 bypass VBP, INN is the inverting input} 0 -265 0 0 0.3 0.3 {}
+T {Cc is 30 MIM units of 1 pF with top plates on Z, VBN is unused} 0 -240 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -250 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -250 30 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -250 60 0 0 {name=p3 lab=INP}
@@ -15,10 +15,10 @@ C {devices/opin.sym} -250 120 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -250 150 0 0 {name=p6 lab=VBP}
 C {devices/ipin.sym} -250 180 0 0 {name=p7 lab=VBN}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MT
-L=2
-W=20
+L=4
+W=40
 nf=2
-mult=10
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -68,10 +68,10 @@ C {devices/lab_pin.sym} 320 80 0 1 {name=l40 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 280 50 0 0 {name=l41 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 320 20 0 1 {name=l42 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 50 0 1 {name=l43 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=M3
-L=5
-W=100
-nf=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 250 0 0 {name=M3
+L=4
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,17 +79,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 120 220 0 1 {name=l44 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M4
-L=5
-W=100
-nf=10
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 250 0 0 {name=M4
+L=4
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 220 0 1 {name=l48 sig_type=std_logic lab=O1}
@@ -105,10 +105,10 @@ C {devices/lab_pin.sym} 280 250 0 0 {name=l49 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M6
-L=2
-W=20
+L=4
+W=40
 nf=2
-mult=20
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -142,14 +142,14 @@ C {devices/lab_pin.sym} 620 280 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 450 120 0 0 {name=RZ
 W=1.41
-L=5
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 450 90 0 1 {name=l60 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 450 150 0 1 {name=l61 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 430 120 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {Miller capacitor Cc: 25 units, each its own instance} 800 -60 0 0 0.4 0.4 {}
+T {Miller capacitor, one instance per unit} 800 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 20 0 0 {name=CC1 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -10 0 1 {name=l63 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l64 sig_type=std_logic lab=OUT}
@@ -225,64 +225,7 @@ C {devices/lab_pin.sym} 1420 170 0 1 {name=l110 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 140 0 0 {name=CC25 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 110 0 1 {name=l111 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1480 170 0 1 {name=l112 sig_type=std_logic lab=OUT}
-T {estimated wire loads (dropped once drawn)} 800 330 0 0 0.4 0.4 {}
-C {devices/capa.sym} 820 400 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l113 sig_type=std_logic lab=O1}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 400 0 0 {name=Cw2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 370 0 1 {name=l115 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 900 430 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 980 400 0 0 {name=Cw3
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 370 0 1 {name=l117 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 1060 400 0 0 {name=Cw4
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 370 0 1 {name=l119 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1060 430 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1140 400 0 0 {name=Cw5
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1140 370 0 1 {name=l121 sig_type=std_logic lab=Z}
-C {devices/lab_pin.sym} 1140 430 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1220 400 0 0 {name=Cw6
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l123 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 400 0 0 {name=Cw7
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l125 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1380 400 0 0 {name=Cw8
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1380 370 0 1 {name=l127 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1380 430 0 1 {name=l128 sig_type=std_logic lab=VDD}
-T {bias bypass: shunts the bias cell's noise on VBP to VDD above about 1 MHz} 1000 -400 0 0 0.4 0.4 {}
+T {bias bypass} 1000 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=CF1
 L=20
 W=60
@@ -319,20 +262,28 @@ C {devices/lab_pin.sym} 1520 -280 0 1 {name=l207 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l208 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1520 -220 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l210 sig_type=std_logic lab=VDD}
-T {CF1, CF2: pfet gate capacitors W=60 L=20 (the longest bin), 1200 um2 and up to 10 pF each; with 1/gm of the bias diode a pole near 1 MHz on VBP, where M6 turns VBP noise into output current} 1300 -180 0 0 0.2 0.2 {}
-T {MT: 10 units of the bias pfet W=20 L=2, 100 uA: 50 uA per input sets gm1; same L as the bias unit so the ratio holds} 240 -60 0 0 0.2 0.2 {}
-T {M1: LVT W=800 L=2.5 nf=40: weak inversion, gm1 near 0.74 mS at 50 uA; L=2.5 keeps flicker low} 140 100 0 0 0.2 0.2 {}
-T {M2: same as XM1, matched pair} 340 100 0 0 0.2 0.2 {}
-T {M3: W=100 L=5: overdrive near 0.14 V keeps D1 well below the tail at ff_hot, where the LVT pair leaves least room} 140 300 0 0 0.2 0.2 {}
-T {M4: same as XM3, mirror} 340 300 0 0 0.2 0.2 {}
-T {M6: 20 bias units, 200 uA: sets gm5 and slewing into the 35 pF load and the feedback network} 640 -60 0 0 0.2 0.2 {}
-T {M5: W=1400 L=1 nf=140: weak inversion, gm5 near 4.4 mS puts the second pole beyond twice the GBW; 0.15 V low output} 640 300 0 0 0.2 0.2 {}
-T {RZ: W=1.41 L=5, about 1.2 kOhm, above 1/gm5: moves the Miller zero into the left half plane} 470 160 0 0 0.2 0.2 {}
-T {Cc = 25 pF: GBW = gm1/(2 pi Cc) near 4.6 MHz at tt, for 2.5 us settling at beta 0.17 at ss_cold} 800 -30 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 400 0 0 {name=Cw9
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 370 0 1 {name=l211 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1460 430 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {CF1, CF2 gate capacitors of about 10 pF each, longest bin} 1300 -180 0 0 0.2 0.2 {}
+T {MT 3 bias units, 120 uA at tt, the bias unit shape keeps the ratio} 240 -60 0 0 0.2 0.2 {}
+T {M1 weak inversion for gm, long L for flicker} 140 100 0 0 0.2 0.2 {}
+T {M2 matched to M1} 340 100 0 0 0.2 0.2 {}
+T {M3 LVT at L=4, low gm for noise, D1 stays 0.22 V under the tail at ff_hot} 140 300 0 0 0.2 0.2 {}
+T {M4 matched to M3} 340 300 0 0 0.2 0.2 {}
+T {M6 4 bias units, 160 uA at tt, slews the 35 pF load} 640 -60 0 0 0.2 0.2 {}
+T {M5 weak inversion, second pole beyond twice the GBW, 0.15 V low output} 640 300 0 0 0.2 0.2 {}
+T {RZ about 0.6 kOhm, just above 1/gm5, a left-half-plane zero with little noise} 470 160 0 0 0.2 0.2 {}
+T {Cc 30 pF, GBW gm1/(2 pi Cc) sized for settling at ss_cold} 800 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 260 0 0 {name=CC26 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l352 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 820 290 0 1 {name=l353 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 260 0 0 {name=CC27 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 230 0 1 {name=l354 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 880 290 0 1 {name=l355 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 260 0 0 {name=CC28 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 230 0 1 {name=l356 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 940 290 0 1 {name=l357 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 260 0 0 {name=CC29 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=l358 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 1000 290 0 1 {name=l359 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 260 0 0 {name=CC30 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l360 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l361 sig_type=std_logic lab=OUT}
