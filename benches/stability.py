@@ -8,6 +8,7 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
+from measure.loopcut import NetlistError, cut_output  # noqa: E402
 from measure.loopgain import middlebrook, phase_margin, read_ac  # noqa: E402
 
 # phase levels (share of VDD) and die offset for each configuration
@@ -72,27 +73,19 @@ wrdata {name}_i.dat i(v.xcore.vprobe)
 """
 
 
-def broken_netlist(text):
-    """Cut the core between the OTA output and OUT and insert the probes."""
-    lines = text.splitlines()
-    start = next((i for i, line in enumerate(lines)
-                  if re.match(r"\.subckt\s+core\s", line, re.I)), None)
-    if start is None:
-        sys.exit("stability: no .subckt core in the netlist")
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    ota = [i for i in range(start, end) if re.match(r"xota\s", lines[i], re.I)]
-    if len(ota) != 1:
-        sys.exit(f"stability: expected one xota line in core, found {len(ota)}")
-    nodes = lines[ota[0]].split()
-    # ports VDD VSS INP INN OUT VBP VBN, then the cell name
-    if len(nodes) != 9 or nodes[5].upper() != "OUT":
-        sys.exit(f"stability: unexpected OTA line: {lines[ota[0]]}")
-    nodes[5] = "OTAO"
-    lines[ota[0]] = " ".join(nodes)
-    probes = ["Vprobe OTAO OUT dc 0 ac {vinj}",
-              "Iprobe 0 OUT dc 0 ac {iinj}",
-              "Rdc_n N OUT 1e9"]
-    return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
+def schematic_fingers():
+    """Output fingers of the schematic core, which the cut must match."""
+    path = os.path.join(ROOT, "build", "core.spice")
+    try:
+        text = open(path).read()
+    except OSError as error:
+        sys.exit(f"stability: cannot read the schematic core: {error}")
+    text = re.sub(r"^\*\*(\.subckt core\b)", r"\1", text, flags=re.M | re.I)
+    text = re.sub(r"^\*\*(\.ends)\b", r"\1", text, flags=re.M | re.I)
+    try:
+        return cut_output(text)[1]
+    except NetlistError as error:
+        sys.exit(f"stability: schematic core: {error}")
 
 
 def main():
@@ -101,8 +94,18 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (work and header and netlist):
         sys.exit("stability: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    probes = ["Vprobe OTAO OUT dc 0 ac {vinj}",
+              "Iprobe 0 OUT dc 0 ac {iinj}",
+              "Rdc_n N OUT 1e9"]
     with open(netlist) as source:
-        broken = broken_netlist(source.read())
+        try:
+            broken, moved = cut_output(source.read(), probes)
+        except NetlistError as error:
+            sys.exit(f"stability: {error}")
+    expected = schematic_fingers()
+    print(f"stability: loop cut at {moved:g} output fingers, schematic has {expected:g}")
+    if moved != expected or moved == 0:
+        sys.exit("stability: the cut does not hold every output finger of the amplifier")
     broken_path = os.path.join(work, "cells_broken.spice")
     with open(broken_path, "w") as out:
         out.write(broken)

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the core schematic.
-
-The core holds long regular arrays of unit capacitors, so its schematic is
-written by this script rather than by hand. Edit the tables here and rerun
-`python3 cells/gen_core.py`; never edit cells/core.sch itself. With --out
-PATH the schematic goes to PATH instead, which the build uses to check that
-the committed copy is current.
-"""
+"""Core schematic generator."""
 import os
 import re
 import sys
@@ -133,6 +126,7 @@ def main():
         sheet.lines.append(f"C {{{kind}.sym}} -400 {-600 + 40 * index} 0 0 "
                            f"{{name=p{index + 1} lab={net}}}")
 
+    # The build writes a fresh copy elsewhere to check that the committed one is current.
     target = os.path.join(HERE, "core.sch")
     if len(sys.argv) == 3 and sys.argv[1] == "--out":
         target = sys.argv[2]

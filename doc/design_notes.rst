@@ -2,10 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the readout was built, with its cause and
-the fix. They are kept so that the same trap is not walked into twice.
-Figures in an entry come from the run it names. Where it names none, they
-come from ``signoff sim`` of the bench and corner named, on the schematic
-netlists of that time; the current figures are those of the README.
+its fix, so that you do not walk into the same trap twice. Figures in an
+entry come from the run it names. Where it names none, they come from
+``signoff sim`` of the bench and corner named, on the schematic netlists of
+that time. The current figures are those of the README.
 
 Transfer points scattered by half a millivolt
 ---------------------------------------------
@@ -68,79 +68,132 @@ stopped on an unknown subcircuit. The bench now loads the bias with the core
 held in reset, which is the real load. Block benches of cells inside the core
 run from their own configuration (benches/blocks.toml).
 
-Noise above the plan's budget
------------------------------
+Noise above its budget
+----------------------
 
 The first-cut OTA gave 1.53 fF at tt, 1.31 fF at ss_cold and 1.77 fF at
-ff_hot against 1.0 fF (noise bench, schematic). The plan's budget of
-2.5 kT/Cc for the amplifier assumed the input pair alone. Per-device
-breakdowns from .noise (the bench's three configurations, run by hand with
-per-device summaries at tt and ff_hot) showed three causes:
+ff_hot against 1.0 fF (noise bench, schematic). A budget of 2.5 kT/Cc for
+the amplifier assumes the input pair alone. Per-device summaries from
+.noise of the bench's three configurations showed three causes: bias noise
+on VBP, the first-stage NMOS mirror (a gm near that of the pair, with the
+kit's channel noise well above 4kT gm), and noise on Cos that stays flat to
+about 12 MHz, past the unity-gain frequency, from the nulling resistor and
+the second stage.
 
-- Bias noise on VBP. It was half of the output noise power in the
-  integrate configuration, most of it between 1 kHz and 1 MHz. The first
-  reading put it on the tail, coupled onto N by the pair's gate
-  capacitance; the attempts below show that it comes mainly through the
-  second-stage load.
-- The NMOS mirror of the first stage has a gm near 0.65 mS against 0.74 mS
-  for the input pair, and the kit's nfet_01v8 gives a channel noise of
-  about 2.4 times 4kT gm in this bias (a single device run at 37 uA), so
-  the mirror was half of the reset-phase noise on Cos.
-- In the reset phase the noise on Cos is flat to about 12 MHz, beyond the
-  4.6 MHz unity-gain frequency: the nulling resistor and the second stage
-  add noise above the crossover, and a larger Cc barely changes it
-  (25 pF to 40 pF took 26.4 uV to 25.0 uV in a trial).
+Attempt 1 put an RC low-pass of about 120 kOhm and 20 pF between the bias
+and the gates of the tail and the second-stage load. It gave 1.42, 1.21 and
+1.60 fF, but droop at ff_hot rose from 0.21 mV to 0.46 mV and the gain
+error at tt moved by 0.09 %. Each output step kicks the slow node through
+the gate-drain capacitance of the second-stage load, and the kick was still
+decaying when the hold began. The attempt was withdrawn.
 
-Attempt 1: an RC low-pass between the bias and the gates of the tail and the
-second-stage load, RF of about 120 kOhm (res_high_po) and two pfet gate
-capacitors of about 10 pF. The noise bench gave 1.42 fF at tt, 1.21 fF at
-ss_cold and 1.60 fF at ff_hot, and the start-up figure rose from 3.3 us to
-12.4 us at ss_cold with the 1 us ramp. The whole sign-off run then showed a
-fault of the filter: droop at ff_hot rose from 0.21 mV to 0.46 mV, and the
-gain error at tt moved from -0.041 % to +0.046 %. A probe run of the droop
-bench showed the filtered gate 100 uV off its final value when the hold
-began, settling with the filter's 2.4 us time constant. Each output step
-kicks the slow node through the gate-drain capacitance of the second-stage
-load, and the kick is still decaying at the end of the 5 us integrate phase.
-A variant with only the tail filtered kept the droop at 0.24 mV but gave
-1.55 fF at tt and 1.72 fF at ff_hot, no better than no filter: the bias
-noise that matters reaches the output through the second-stage load, as a
-current that the Miller loop refers to the input in proportion to
-frequency, not through the tail. Attempt 1 was withdrawn.
+Attempt 2 removed the resistor and kept the two gate capacitors as a bypass
+from VBP to VDD, a pole near 1 MHz. The CI sign-off run of 2026-12-25 on
+the schematic gave 1.47, 1.24 and 1.68 fF.
 
-Attempt 2 (in the schematics): the resistor removed and the two gate
-capacitors kept as a bypass from VBP to VDD, so that VBP sees the bias
-diode's 1/gm and about 20 pF, a pole near 1 MHz and a time constant of
-about 0.2 us. The CI sign-off run of 2026-12-25 (schematic) gives noise of
-1.47 fF at tt, 1.24 fF at ss_cold and 1.68 fF at ff_hot; droop is back at
-0.21 mV at ff_hot, and start-up at ss_cold is 1.37 us with the 1 us ramp and
-3.64 us with the 100 us ramp. The row stays in signoff/pending after this
-second of three attempts; the figures of the whole run are in the README.
+The estimate of attempt 2 was itself low. The bench adds the noise frozen on
+Cos when S_AZ opens and the noise frozen on SENSE when S_X opens as
+independent, which holds only when S_X opens five or more SENSE time
+constants later. P1E led P1 by about 3 ns against a time constant of 5 ns
+at tt and 10 ns at ss_cold, so the two samples were correlated, and the
+honest figures were near 1.56 fF at tt and 1.81 fF at ff_hot. The phase
+generator bench now prints the gap against R_SX C_SENSE at every corner.
+The first fix, delay inverters of L = 8 in the P1E path, was sized for an
+S_X of about 300 ohm. The bench measured 705 ohm at ss_cold (S_X is an NMOS
+with 1.02 V of gate drive at 1.62 V, and its PMOS is off near VCM), so the
+time constant was 21 ns and the gap of 61 ns only 2.9 of them, and 3.3 to
+4.3 at the crossings (``make crossings``). The inverters now have L = 12,
+which gives about 93 ns at tt, 135 ns at ss_cold and 71 ns at ff_hot, six
+time constants or more at every corner and crossing.
 
-Trials for the next attempt (scratch netlists at tt, ss_cold and ff_hot,
-not in the schematics, made with the filter of attempt 1): the same
-filter with a 3 kOhm degenerated mirror, a pair with L = 1 um and bias
-NMOS of four times the area reached 1.01 fF at tt, but the degenerated
-mirror, and a mirror of lower W/L, put D1 above the tail at ff_hot, where the LVT pair leaves about 0.9 V
-at the tail; the operating point then latched with OUT near ground. With
-1 kOhm of degeneration the trial gave 1.10, 0.97 and 1.21 fF at tt,
-ss_cold and ff_hot. Without degeneration, the filter with a shorter nulling
-resistor (L = 3 um) and the L = 1 um pair gave 1.20, 1.07 and 1.28 fF; at
-ff_hot the mirror is then half of the noise on Cos, because the bias current
-there is about 48 % above tt. Meeting
-1.0 fF at ff_hot needs more room under the tail (a pair with a higher
-threshold at the tail, or a different first-stage load) or more first-stage
-current against the 400 uA supply row.
+Attempt 3 was sized from the budget below, taken at ff_hot. Four changes
+went in together, and each was tried alone first on copies of the noise deck:
+
+- The mirror is nfet_01v8_lvt W = 28 L = 4, a lower gm at a VGS that keeps
+  D1 0.22 V under the tail at ff_hot. Mirrors of still lower gm put D1
+  within 0.15 V of the tail there, the pair left saturation, and the output
+  noise doubled.
+- The bias cell's NMOS have 16 times their area (MN1 W = 20 L = 8, the
+  largest flicker source at OUT), the VBP unit has four times (W = 40 L = 4),
+  and the reference is about 40 uA at tt (R1 L = 15), so that the tail's
+  current noise is smaller against its current. The tail is now 3 units and
+  the second-stage load 4.
+- Cc is 30 pF, and the nulling resistor is L = 2.5 (about 0.6 kOhm, just
+  above 1/gm5), which cut its share of the noise on Cos and raised the
+  phase margin.
+- A low-pass on the gate of the second-stage load alone, and one on the
+  tail alone, were tried and left out. A noise-free source on the tail's
+  gate took the integrate noise at ff_hot from 120 uV to 77 uV, so the bias
+  noise reaches OUT through the tail, which the first stage's systematic
+  imbalance (D1 against O1) turns into a differential signal. It lies
+  between 1 kHz and 1 MHz, below any corner that an on-chip RC can reach
+  without adding its own kT/C.
+
+Two sizings on the way failed other rows. With 3 tail units and Cc of 35 pF,
+settling at ss_cold took 2.41 us. With 4 tail units and 3 load units, the
+phase margin at ss_cold fell to 62.8 degrees. The committed sizing (3 tail
+units, 4 load units, Cc 30 pF) gives 69.9 degrees and 2.03 us there.
+
+Noise budget of attempt 3 at ff_hot, from ``make noise-budget``
+(records/noise_budget.txt, schematic), in percent of the noise power of each
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Reset, V(N) - V(SENSE), 30.1 uV
+     - S_AZ open, V(SENSE), 16.4 uV
+     - Integrate, V(OUT), 103 uV
+   * - Bias cell
+     - 0.9
+     - 0.1
+     - 40.0
+   * - Mirror M3 and M4
+     - 28.4
+     - 0.1
+     - 26.9
+   * - Input pair M1 and M2
+     - 31.4
+     - 5.4
+     - 23.7
+   * - Nulling resistor RZ
+     - 12.1
+     - 0
+     - 3.2
+   * - Second stage M5
+     - 10.2
+     - 0
+     - 3.2
+   * - S_X
+     - 7.7
+     - 59.1
+     - 0
+   * - S_AZ
+     - 6.7
+     - 0
+     - 0
+   * - Drivers and S_P
+     - 0.7
+     - 33.4
+     - 0.1
+
+The row stays in signoff/pending after the third attempt. The figures of
+the CI run are in the README. What is left at ff_hot is the amplifier's own
+noise sampled on Cos (pair and mirror, about kT/Cc times five) and the bias
+noise through the tail. Meeting 1.0 fF there needs either more first-stage
+current than the 400 uA supply row leaves, or a first stage whose balance
+does not depend on the mirror's VGS (a cascoded or folded first stage).
 
 Input pair short of gm at 70 uA
 -------------------------------
 
-With the plan's 70 uA in the first stage the unity-gain frequency stayed
+With 70 uA in the first stage the unity-gain frequency stayed
 under 3.2 MHz at ss_cold. The pfet_01v8_lvt pair only reaches a gm/Id of
 about 15 at any practical size, so 0.7 mS needs about 50 uA a side. The
-first stage runs at 100 uA and the second at 200 uA, which keeps the OTA
-near 300 uA at tt. The wide pair brings 2.4 pF to 3.3 pF of input
-capacitance against the 1.3 pF that the plan's beta of 0.17 assumed, so
+first stage then ran at 100 uA and the second at 200 uA. The wide pair
+brings 2.4 pF to 3.3 pF of input capacitance against the 1.3 pF that a beta
+of 0.17 assumes, so
 beta times the unity-gain frequency at ss_cold is 0.57 MHz (by hand, from
 the 3.44 MHz of the OTA block bench at ss_cold) against the
 0.50 MHz that the settling budget needs.
@@ -162,3 +215,29 @@ The core netlist carries the OTA and the switches, but make only knew its
 own schematic, so a change to the OTA left the old OTA in build/core.spice
 and the noise bench printed the old figure. The core netlist now depends on
 the schematics of its children.
+
+Offset mean from the auto-zero switch
+-------------------------------------
+
+At ff_hot the 30-sample offset was a 1.17 mV mean with a 0.48 mV three
+sigma, so the mean set the figure. ``make offset-split``
+(records/offset_split.txt, schematic) reruns the nominal offset with one
+switch group at a time replaced by a charge-free ideal switch, which shows
+each group's share. At ff_hot, S_AZ gives 0.83 mV of the 0.87 mV nominal
+offset, and S_X, S_P and S_FB give 0.03, 0.03 and -0.01 mV. S_AZ opens
+first, and about a sixth of the channel charge of its four inner legs is
+left on N after the half-size dummies have taken theirs back. Moving P1 to
+five SENSE time constants after P1E already lowered the 30-sample figure at
+ff_hot to 1.19 mV, within the 1.2 mV aimed at on the schematic. If the drawn
+core needs more margin, resize the N-side dummies of the inner legs against
+this split, because the other switches barely matter.
+
+Wrong block edited by a schematic script
+----------------------------------------
+
+A script that set a size in a schematic by matching from the device's name
+to the next closing brace ran past a resistor, whose block ends on the same
+line as its last attribute, and also changed the next device (the start-up
+pull-up and a bypass capacitor). The netlists were diffed against the
+intended change and both were restored. Edit xschem blocks only up to the
+next component line.

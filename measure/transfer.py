@@ -64,17 +64,19 @@ def measure(folder):
         index = int(np.argmax(close))
         raise MeasureError(f"dc_f {dc[index]:g} F appears more than once")
 
-    # Report the points
-    print(f"transfer: {len(points)} points, ideal slope {ideal:.6g} V/F")
-    for dc_value, vout_value in zip(dc, vout):
-        print(f"transfer: dC {dc_value * 1e12:+.4f} pF  VOUT {vout_value:.6f} V")
-
     # Fit the least-squares line
     dc_mean = dc.mean()
     slope = np.sum((dc - dc_mean) * (vout - vout.mean())) / np.sum((dc - dc_mean) ** 2)
     offset = vout.mean() - slope * dc_mean
     residual = vout - (offset + slope * dc)
-    print(f"transfer: fit offset {offset:.6f} V, slope {slope:.6g} V/F")
+
+    # Report the points
+    print(f"transfer: {len(points)} points, ideal slope {ideal:.6g} V/F, "
+          f"fit offset {offset:.6f} V, fit slope {slope:.6g} V/F")
+    print("transfer:   dC (pF)   VOUT (V)   line (V)   INL (mV)")
+    for dc_value, vout_value, error in zip(dc, vout, residual):
+        print(f"transfer: {dc_value * 1e12:+9.3f} {vout_value:10.6f} "
+              f"{vout_value - error:10.6f} {error * 1000:+10.4f}")
 
     return {
         "gain_error_pct": 100.0 * (slope / ideal - 1.0),
