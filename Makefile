@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test blocks cases clean
+.PHONY: all netlists test transfer blocks cases crossings noise-budget offset-split clean
 
 all: netlists
 
@@ -40,28 +40,73 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Block benches at the three corners; figures land in build/blocks/BENCH.CORNER.txt
+# Whole circuit at the typical corner: the nine-point transfer table
+transfer: netlists
+	@signoff sim signoff/readout.toml transfer --corner tt --out build/transfer
+	@test -s build/transfer/spec/transfer/tt/post.log || { echo "the transfer bench left no post.log"; exit 1; }
+	@grep '^transfer: ' build/transfer/spec/transfer/tt/post.log
+
+# Records of the figures that CI does not make, written by scripts/record.py;
+# a record is written even when a bench fails, and the target then fails.
+RECORD := $(PYTHON) scripts/record.py run
+
+# Block benches at the three corners
 BLOCK_BENCHES := ota_gain sfb_resistance driver_edges phasegen_timing
 CORNERS := tt ss_cold ff_hot
 blocks: netlists
-	@mkdir -p build/blocks
-	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-	  echo "block bench $$bench at $$corner"; \
-	  signoff sim benches/blocks.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
-	    > build/blocks/$$bench.$$corner.txt 2>&1 || exit 1; \
-	  head -n 1 build/blocks/$$bench.$$corner.txt; \
-	done; done
+	@$(RECORD) --record records/blocks.txt --title "Block benches" --command "make blocks" \
+	  --work build/blocks $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),benches/blocks.toml:$(bench):$(corner)))
 
 # Design review cases outside the rows: the transfer with a nominal die
-# (benches/cases.toml) at both cap corners; figures in build/cases/
+# (benches/cases.toml) at both cap corners
 cases: netlists
-	@mkdir -p build/cases
-	@for corner in ss_cold ff_hot; do \
-	  echo "case transfer_nominal_die at $$corner"; \
-	  signoff sim benches/cases.toml transfer_nominal_die --corner $$corner --out build/cases/transfer_nominal_die.$$corner \
-	    > build/cases/transfer_nominal_die.$$corner.txt 2>&1 || exit 1; \
-	  head -n 1 build/cases/transfer_nominal_die.$$corner.txt; \
-	done
+	@$(RECORD) --record records/cases.txt --title "Transfer with a nominal die" --command "make cases" \
+	  --work build/cases $(foreach corner,ss_cold ff_hot,benches/cases.toml:transfer_nominal_die:$(corner))
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high
+RAMPS := ramp_us=1,100
+crossings: netlists
+	@$(RECORD) --record records/crossings.txt --title "Crossings of the specification's ranges" \
+	  --command "make crossings" --work build/crossings \
+	  $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),benches/crossings.toml:$(bench):$(corner))) \
+	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:startup:$(corner):$(RAMPS)) \
+	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:stability:$(corner))
+
+# Noise by contributor in the three held configurations of the noise bench
+noise-budget: netlists
+	@$(RECORD) --record records/noise_budget.txt --title "Noise budget by contributor" \
+	  --command "make noise-budget" --work build/noise_budget --attach noise_budget.txt \
+	  $(foreach corner,$(CORNERS),benches/noise_budget.toml:noise_budget:$(corner))
+
+# Nominal offset with each switch group made charge-free in turn
+offset-split: netlists
+	@$(RECORD) --record records/offset_split.txt --title "Offset split by switch" \
+	  --command "make offset-split" --work build/offset_split \
+	  $(foreach corner,$(CORNERS),benches/cases.toml:offset_split:$(corner))
 
 clean:
 	rm -rf build
+
+# Drawn core: build/core.gds from its Magic script (with the OTA's when present),
+# the phase-line coupling in its extraction, and a picture of it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA_LAYOUT := $(wildcard layout/ota.tcl)
+.PHONY: layout coupling layout-png
+layout: build/core.gds
+
+build/core.gds: layout/core.tcl $(OTA_LAYOUT) | build
+	@echo "layout core"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/core.magic.log 2>&1; echo "exit $$?" >> build/core.magic.log
+	@grep -q '^exit 0$$' build/core.magic.log || { tail -20 build/core.magic.log; echo "magic failed on layout/core.tcl"; exit 1; }
+	@! grep -n 'Error' build/core.magic.log || { echo "magic reported an error, see build/core.magic.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "no GDS written by layout/core.tcl"; exit 1; }
+
+coupling: build/core.gds build/core.spice
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/coupling.py build/extracted/core.spice
+
+layout-png: build/core.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py build/core.gds doc/figures/core_layout.png

@@ -1,25 +1,8 @@
-* ota block bench: DC gain against output level, gain-bandwidth, reset-loop phase margin
-*
-* The OTA is biased by the real bias cell.  Its loop is closed for DC only:
-* INN = V(N) - Vsh through a 1 GH inductor, so OUT settles at VCM + Vsh and the
-* input common mode stays at VCM.  For AC the inductor is open and INN is
-* driven by Vac through 1 F, so V(OUT)/V(INN) is the open-loop gain with the
-* reset-loop load on OUT: 35 pF to ground, and 250 ohm (the auto-zero switch)
-* in series with Cos = 25 pF to N.  The loop is broken at INN, so
-* -V(N)/V(INN) is the reset-loop gain (unity-gain follower fed back from N).
-* The OTA input capacitance, left off N by the break, is a few pF beside Cos.
-*
-* Figures
-*   gain_015_db, gain_060_db, gain_115_db  DC gain (0.1 Hz) with OUT at 0.15, 0.6, 1.15 V
-*   gain_min_db   smallest DC gain with OUT from 0.15 V to 1.15 V in 50 mV steps
-*   ugf_mhz       unity-gain frequency of the -20 dB/decade slope, |A(f)| f at
-*                 100 kHz with OUT at 0.6 V (gm1 / (2 pi Cc)); the settling budget uses it
-*   fc_reset_mhz  crossover of the reset-loop gain (above ugf_mhz: the zero of
-*                 the nulling resistor lifts the gain near it)
-*   pm_reset_deg  phase margin of the reset loop at that crossover
-*   servo_err_mv  largest distance of OUT from its intended level (a check)
-*   ota_idd_ua, bias_idd_ua   supply currents with OUT at 0.6 V
+OTA gain, bandwidth and reset-loop phase margin
 
+* Close the loop for DC only: INN follows N through 1 GH, so OUT settles at
+* VCM plus the shift, while for AC INN is driven through 1 F. RAZ and COS
+* stand for the auto-zero switch and Cos of the reset loop.
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 XB vddb 0 vbp vbn bias
@@ -49,6 +32,10 @@ foreach sh -0.45 -0.40 -0.35 -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 
   let ibias = -i(vddb)*1e6
   set ob_iota = "$&iota"
   set ob_ibias = "$&ibias"
+  let vd1 = v(xo.d1)
+  let vtail = v(xo.tail)
+  set ob_d1_now = "$&vd1"
+  set ob_tail_now = "$&vtail"
   ac dec 20 0.1 1e9
   let av = db(v(out)/v(inn))
   meas ac a0 find av at=0.1
@@ -75,6 +62,8 @@ foreach sh -0.45 -0.40 -0.35 -0.30 -0.25 -0.20 -0.15 -0.10 -0.05 0.00 0.05 0.10 
     set ob_ugf = "$&ugf"
     set ob_iddo = $ob_iota
     set ob_iddb = $ob_ibias
+    set ob_d1 = $ob_d1_now
+    set ob_tail = $ob_tail_now
   end
   if $sh = 0.55
     set ob_g115 = "$&a0"
@@ -91,5 +80,9 @@ echo "pm_reset_deg = $ob_pm"
 echo "servo_err_mv = $ob_serr"
 echo "ota_idd_ua = $ob_iddo"
 echo "bias_idd_ua = $ob_iddb"
+let room = $ob_tail - $ob_d1
+echo "d1_v = $ob_d1"
+echo "tail_v = $ob_tail"
+echo "tail_room_v = $&room"
 .endc
 .end

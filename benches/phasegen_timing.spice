@@ -29,9 +29,18 @@ Xrefd vdrv vrefp 0 drv refd driver
 Cexc exc vcm 5p
 Crefd refd vcm 5p
 
+* hold an S_X gate on at VCM and draw 10 uA through it
+Vsx_dd sx_dd 0 {vdd}
+Xsx vcm sx_b sx_dd 0 sx_dd 0 tgate
+Isx sx_b 0 10u
+
+* sense capacitance: die at Cref + 2 pF, Cref, Cf, 10 pF stray and 1 pF
+.param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
+.csparam c_sense_f = {3*20*cap_unit + 2p + 10p + 1p}
+
 .control
 set num_threads=1
-save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(drv) v(drvb) i(vsup)
+save v(vdd) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(drv) v(drvb) i(vsup) v(vcm) v(sx_b)
 
 * run two periods
 * Tighten the step control, because the default places the ns edges up to 0.5 ns off.
@@ -72,6 +81,10 @@ meas tran p1e_rise_b when v(p1e)=$&vhigh rise=1 td=21u
 
 * average the supply current over one whole period
 meas tran idd_avg avg i(vsup) from=12.5u to=22.5u
+
+* read the S_X drop at the end of the run
+meas tran sx_a_v find v(vcm) at=22.9u
+meas tran sx_b_v find v(sx_b) at=22.9u
 
 * order the P1 and P1E edges
 * The gaps use the P1 or P1E edge nearest to P2, and the DRV delay the later one.
@@ -117,5 +130,15 @@ echo "drv_after_p1_ns = $&drv_after_p1_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "idd_ua = $&idd_ua"
+
+* compare the P1E lead with the sense time constant
+let r_sx_ohm = (sx_a_v - sx_b_v)/10e-6
+let c_sense_pf = c_sense_f*1e12
+let tau_sense_ns = r_sx_ohm*c_sense_f*1e9
+let gap_ratio = early_p1e_ns/tau_sense_ns
+echo "r_sx_ohm = $&r_sx_ohm"
+echo "c_sense_pf = $&c_sense_pf"
+echo "tau_sense_ns = $&tau_sense_ns"
+echo "gap_ratio = $&gap_ratio"
 .endc
 .end

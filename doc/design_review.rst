@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed by reading and hand calculation before any circuit
 was drawn, and a second reading of the plan added the range_fsm case (R-1).
-Each finding below is kept with the run that now covers it. A status of
-"met" means the named run holds the limit at every corner it names, on the
-schematic. Row figures are from the CI sign-off run of 2026-12-25 named in
-the results table of the README; block figures are from ``make blocks`` and
-nominal-die figures from ``make cases``, as the README names them. All are on
-the schematic.
+The first whole circuit was then reviewed as a design review would read it
+(S-1 to S-7), and the next work (noise attempt, drawn core, model, faults)
+by reading and hand calculation (S-8 to S-13). Each finding is kept below
+with the run that covers it. "Met" means that the named run holds the limit
+at every corner it names. Figures are given in the README's results table
+(from the CI sign-off run) and in the records under records/, and are not
+repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +130,110 @@ the schematic.
        encoding, update edge and the sample that range describes.
      - Written into the range_fsm description. The block and its testbench
        are not built yet and stand in signoff/pending.
+   * - S-1
+     - The noise bench added the noise frozen on Cos and on SENSE as
+       independent while S_X opened about 3 ns after S_AZ, within one SENSE
+       time constant, so the two samples were correlated.
+     - serious
+     - P1E leads P1 by six or more SENSE time constants at every corner and
+       crossing (delay inverters of L = 12). The noise bench states the
+       assumption.
+     - phasegen_timing in ``make blocks`` and ``make crossings`` prints the
+       gap, R_SX C_SENSE and their ratio (records/blocks.txt,
+       records/crossings.txt). Met.
+   * - S-2
+     - Noise missed 1.0 fF at every corner on the honest estimate, mostly
+       from the first-stage mirror, the bias cell and noise above the
+       crossover.
+     - serious
+     - Attempt 3, sized from a budget by contributor at ff_hot: LVT mirror of
+       lower gm, bias devices of 4 to 16 times the area at 40 uA, 30 pF Miller
+       capacitor, a shorter nulling resistor. The budget and the attempts are
+       in the design notes.
+     - noise row at every corner, and ``make noise-budget``
+       (records/noise_budget.txt). Open after three attempts: met at ss_cold,
+       missed at tt and ff_hot, on signoff/pending with its figures.
+   * - S-3
+     - The offset mean at ff_hot was most of the 2 mV limit before any
+       layout parasitic.
+     - serious
+     - ``make offset-split`` reruns the nominal offset with each switch group
+       made charge-free in turn. S_AZ carries nearly all of the mean, and the
+       longer P1E lead already brought |mean| + 3 sigma to 1.2 mV or less at
+       every corner on the schematic.
+     - offset row at every corner, 30 samples, and records/offset_split.txt.
+   * - S-4
+     - The crossings of the specification's ranges had not been run.
+     - serious
+     - ``make crossings`` runs each block's shortest bench at four
+       crossings. The one failure it found (the P1E lead short of five time
+       constants) was mended.
+     - records/crossings.txt.
+   * - S-5
+     - The README put the command to run at its end, with no install line,
+       tool versions or run time, and the run printed two figures only.
+     - minor
+     - Getting started follows the results table, with the tools, where
+       signoff comes from, and run times. ``make transfer`` prints the
+       nine-point table.
+     - README read from a clean clone.
+   * - S-6
+     - Files opened with summaries, size comments strung facts together, the
+       noise figures appeared in four places, and the documents referred to
+       a plan.
+     - minor
+     - Title-only heads, short size comments, each figure given once,
+       documents written to the reader.
+     - reading.
+   * - S-7
+     - Block figures predated the bias bypass, and the design notes quoted
+       trials that named no run.
+     - minor
+     - Every figure that CI does not make comes from a make target that
+       writes a record under records/ with its command, date and commit.
+     - records/.
+   * - S-8
+     - The stability bench cut the loop at the single OTA line of the
+       hierarchical core, which the flat extracted core does not have.
+     - serious
+     - The bench flattens the core and moves the output terminals of every
+       amplifier output device (transistors on OUT whose gate is no phase
+       line, and the Miller units) to the probe, and fails when their finger
+       count differs from the schematic's.
+     - stability row at every corner, and tests/test_loopcut.py.
+   * - S-9
+     - Phase-line coupling onto N and SENSE in the drawn core moves the
+       offset by 0.25 to 0.46 mV per unpaired fF.
+     - serious
+     - Each phase runs beside its bar with a shield between the pair and the
+       sensitive nets. ``make coupling`` prints the coupling from each phase
+       net to N, SENSE and OUT in the extraction.
+     - offset row on the extracted core, and the coupling printout.
+   * - S-10
+     - The noise levers need headroom under the tail that the regular NMOS
+       mirror did not leave at ff_hot.
+     - serious
+     - LVT mirror. The OTA block bench prints D1, the tail and the room
+       between them.
+     - ota_gain in records/blocks.txt and records/crossings.txt.
+   * - S-11
+     - The suggested model-moving fault is caught only by the 90-run offset
+       row, and a schematic fault inside the drawn core only by LVS.
+     - serious
+     - Plant the model-moving fault in an undrawn block, where a short row
+       sees it.
+     - Not built yet. It waits for the model and stands in signoff/pending.
+   * - S-12
+     - With Cos in series with the amplifier input, the finite-gain error is
+       about twice the form the plan gave.
+     - minor
+     - Derive the error for this circuit in the model, and check the Cps
+       record against transistor runs at 0 and 20 pF.
+     - Not built yet. It waits for the model and stands in signoff/pending.
+   * - S-13
+     - A lead set at ff_hot is fewer than five SENSE time constants at
+       ss_cold, because the time constant grows faster than the delays.
+     - minor
+     - The lead is set from the slowest corner and crossing, and the
+       phasegen bench prints the ratio at each.
+     - records/blocks.txt and records/crossings.txt. Met.
