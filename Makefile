@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test transfer blocks cases crossings noise-budget offset-split clean
+.PHONY: all netlists test transfer blocks cases crossings noise-budget offset-split plots clean
 
 all: netlists
 
@@ -85,6 +85,21 @@ offset-split: netlists
 	  --command "make offset-split" --work build/offset_split \
 	  $(foreach corner,$(CORNERS),benches/cases.toml:offset_split:$(corner))
 
+# README plots from the folders of the last whole sign-off run, with a record
+# of where they came from
+SIGNOFF_RUNS := build/signoff/readout/spec
+plots:
+	@mkdir -p records
+	@{ echo "README plots"; echo; echo "Command: make plots"; \
+	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	  echo "Source:  $(SIGNOFF_RUNS)/transfer/tt and $(SIGNOFF_RUNS)/settling/tt, left by signoff run signoff/readout.toml"; \
+	  echo "Netlist: extracted core with schematic bias, phasegen and driver"; echo; } > records/plots.txt
+	@$(PYTHON) doc/plots.py "extracted core" $(SIGNOFF_RUNS)/transfer/tt $(SIGNOFF_RUNS)/settling/tt >> records/plots.txt 2>&1 \
+	  || { echo "Result:  failed" >> records/plots.txt; cat records/plots.txt; exit 1; }
+	@echo "Result:  both plots written" >> records/plots.txt
+	@cat records/plots.txt
+
 clean:
 	rm -rf build
 
@@ -102,6 +117,12 @@ build/core.gds: layout/core.tcl $(OTA_LAYOUT) | build
 	@grep -q '^exit 0$$' build/core.magic.log || { tail -20 build/core.magic.log; echo "magic failed on layout/core.tcl"; exit 1; }
 	@! grep -n 'Error' build/core.magic.log || { echo "magic reported an error, see build/core.magic.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no GDS written by layout/core.tcl"; exit 1; }
+
+# Extracted wiring of Cref and Cf, which the whole-circuit decks add to the
+# die's Cref and to the gain's Cf
+build/core_as_built.spice: build/core.gds build/core.spice layout/as_built.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/as_built.py build/extracted/core.spice $@
 
 coupling: build/core.gds build/core.spice
 	signoff extract signoff/core.toml core

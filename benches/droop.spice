@@ -1,6 +1,7 @@
 Readout droop over a 100 us hold at both full-scale signs
 .include spice/readout.spice
 .include benches/sensor.spice
+.include build/core_as_built.spice
 .include benches/fixture.spice
 
 * die at the corner's Cref + dc_f

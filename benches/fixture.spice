@@ -2,8 +2,11 @@
 
 * corner's own MIM unit, so the die centres on the corner's Cref
 .param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
-.param cref_corner = {20*cap_unit}
-.param cf_corner = {20*cap_unit}
+* Cref and Cf as built: the deck sets cref_wiring and cf_wiring, from the
+* extraction on the drawn core and zero on the schematic, because the system
+* calibrates the absolute Cref.
+.param cref_corner = {20*cap_unit + cref_wiring}
+.param cf_corner = {20*cap_unit + cf_wiring}
 .param vp_nominal = 0.9
 
 * supply ramped from zero

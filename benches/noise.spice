@@ -2,8 +2,9 @@ Readout input-referred noise per sample, an estimate from .noise
 .include benches/sensor.spice
 .param dc_f=2e-12
 .param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
-.param cref_corner = {20*cap_unit}
-.param cf_corner = {20*cap_unit}
+.include build/core_as_built.spice
+.param cref_corner = {20*cap_unit + cref_wiring}
+.param cf_corner = {20*cap_unit + cf_wiring}
 
 * phase levels, share of VDD; set per configuration below
 .param lp1=1 lp1e=1 lp2=0 ldrv=1

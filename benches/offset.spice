@@ -1,6 +1,7 @@
 Readout output offset with the die at the corner's Cref
 .include spice/readout.spice
 .include benches/sensor.spice
+.include build/core_as_built.spice
 .include benches/fixture.spice
 
 * die at the corner's Cref + dc_f

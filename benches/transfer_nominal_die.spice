@@ -1,6 +1,7 @@
 Readout transfer with a nominal 5 pF die over -2 pF to +2 pF
 .include spice/readout.spice
 .include benches/sensor.spice
+.param cref_wiring = 0 cf_wiring = 0
 .include benches/fixture.spice
 
 * nominal die whatever the cap corner

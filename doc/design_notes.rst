@@ -241,3 +241,35 @@ line as its last attribute, and also changed the next device (the start-up
 pull-up and a bypass capacitor). The netlists were diffed against the
 intended change and both were restored. Edit xschem blocks only up to the
 next component line.
+
+MIM units extracted five percent large
+--------------------------------------
+
+The first extraction of the drawn core put 246 fF between SENSE and P and
+245 fF between SENSE and REFD, and the transfer on the extracted core read
+a gain error of -4.7 % at tt. Magic's SKY130 rules charge metal4 over
+metal3 at 84 aF/um2 and keep the MIM top plate on a plane of its own, so
+they count the metal4 that covers each top plate as coupling to the bottom
+plate, although the top plate lies between the two and carries that field.
+Extracted alone, one 0.25 pF unit of the kit's generator gains 11.4 fF this
+way and one 1 pF unit 43.9 fF, which accounts for all but about 16 fF of
+each array's wiring. The rest is real wiring and fringe to the neighbours.
+
+The extraction is signed off as Magic gives it. The whole-circuit decks take
+Cref and Cf as built: ``make build/core_as_built.spice`` sums the extracted
+capacitance between SENSE and REFD and between SENSE and P
+(layout/as_built.py), and the fixture adds it to the die's Cref and to the
+Cf of the ideal gain, because the system calibrates the absolute Cref. On
+the schematic the decks set both to zero. The simulated Cf, Cref, Cos and Cc
+are therefore about 4.7 % above what the top plates give in silicon, which
+makes the extracted settling and noise figures slightly pessimistic. Note
+that 5.5 fF of SENSE-to-REFD wiring left out of the die's Cref would read
+as 1 mV of offset.
+
+GDS written after a DRC style change loses the resistor marker
+--------------------------------------------------------------
+
+After ``drc style drc(full)``, Magic's ``gds write`` uses the DRC output
+style, which drops the resistor marker layer (86/20), so the nulling
+resistor extracted as a generic poly resistor and LVS failed. Write the GDS
+before you change the DRC style. The layout scripts never change it.

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the transfer and settling curves for the README.
-
-Usage: python3 doc/plots.py TRANSFER_RUN SETTLING_RUN
-where each argument is a run folder left by signoff (for example
-build/signoff/readout/spec/transfer/tt). The PNG files go to doc/figures/.
-"""
+"""Transfer and settling plots."""
 import os
 import re
 import sys
@@ -17,7 +12,7 @@ import numpy as np  # noqa: E402
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "figures")
 
 
-def transfer(folder, label):
+def transfer(folder, label, netlist):
     points = []
     for line in open(os.path.join(folder, "run.log")):
         match = re.match(r"transfer_point dc_f=(\S+) vout_v=(\S+)", line)
@@ -34,7 +29,7 @@ def transfer(folder, label):
                                          gridspec_kw={"height_ratios": [2, 1]})
     top.plot(dc * 1e12, vout, "o-")
     top.set_ylabel("VOUT (V)")
-    top.set_title(f"Transfer, schematic, {label}")
+    top.set_title(f"Transfer, {netlist}, {label}")
     top.grid(True)
     bottom.plot(dc * 1e12, residual * 1e3, "s-")
     bottom.set_xlabel("Cx - Cref (pF)")
@@ -46,7 +41,7 @@ def transfer(folder, label):
     print(f"plots: wrote {path}")
 
 
-def settling(folder, label):
+def settling(folder, label, netlist):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for name in ("settle_pos", "settle_neg"):
         table = np.loadtxt(os.path.join(folder, f"{name}.dat"))
@@ -55,7 +50,7 @@ def settling(folder, label):
                   .replace("pos", "+2 pF").replace("neg", "-2 pF"))
     axis.set_xlabel("time in the integrate phase (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title(f"Settling into 35 pF, schematic, {label}")
+    axis.set_title(f"Settling into 35 pF, {netlist}, {label}")
     axis.grid(True)
     axis.legend()
     figure.tight_layout()
@@ -65,11 +60,12 @@ def settling(folder, label):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
+    if len(sys.argv) != 4:
+        sys.exit("usage: plots.py NETLIST TRANSFER_RUN SETTLING_RUN (run folders left by signoff)")
+    netlist, transfer_run, settling_run = sys.argv[1:]
     os.makedirs(OUT, exist_ok=True)
-    transfer(sys.argv[1], os.path.basename(sys.argv[1].rstrip("/")))
-    settling(sys.argv[2], os.path.basename(sys.argv[2].rstrip("/")))
+    transfer(transfer_run, os.path.basename(transfer_run.rstrip("/")), netlist)
+    settling(settling_run, os.path.basename(settling_run.rstrip("/")), netlist)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """Loop break at the amplifier output of the core."""
 import re
 
-PHASES = {"P1", "P1B", "P1E", "P1EB", "P2", "P2B"}
+PHASES = {"p1", "p1b", "p1e", "p1eb", "p2", "p2b"}
 MOS = re.compile(r"sky130_fd_pr__[np]fet", re.I)
 MIM = re.compile(r"sky130_fd_pr__cap_mim", re.I)
 
@@ -118,6 +118,7 @@ def cut_output(text, extra=(), cell="core", output="OUT", probe="OTAO"):
         raise NetlistError(f"{cell} has no port {output}")
 
     devices = flatten(cell, subckts)
+    out = output.lower()
     moved = 0.0
     cut = []
     for line in devices:
@@ -125,13 +126,14 @@ def cut_output(text, extra=(), cell="core", output="OUT", probe="OTAO"):
             cut.append(line)
             continue
         device, nodes, master, rest = instance_parts(line, {})
+        # ngspice folds node names to lower case, and so does the extraction
+        lower = [node.lower() for node in nodes]
         if MOS.match(master) and len(nodes) == 4:
-            drain, gate, source, _ = nodes
-            if gate not in PHASES and output in (drain, source):
-                nodes = [probe if (i in (0, 2) and n == output) else n for i, n in enumerate(nodes)]
+            if lower[1] not in PHASES and out in (lower[0], lower[2]):
+                nodes = [probe if (i in (0, 2) and lower[i] == out) else n for i, n in enumerate(nodes)]
                 moved += fingers(rest)
-        elif MIM.match(master) and output in nodes:
-            nodes = [probe if n == output else n for n in nodes]
+        elif MIM.match(master) and out in lower:
+            nodes = [probe if lower[i] == out else n for i, n in enumerate(nodes)]
             moved += fingers(rest)
         cut.append(" ".join([device] + nodes + [master] + rest))
 
