@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit
-was drawn, and a second reading of the plan added the range_fsm case (R-1).
+The architecture was reviewed by reading and hand calculation before any
+circuit was drawn, and a second reading added the range_fsm case (R-1).
 The first whole circuit was then reviewed as a design review would read it
-(S-1 to S-7), and the next work (noise attempt, drawn core, model, faults)
-by reading and hand calculation (S-8 to S-13). Each finding is kept below
+(S-1 to S-7), and the work after it (noise attempt, drawn core, model,
+faults) by reading and hand calculation (S-8 to S-13). Each finding is kept below
 with the run that covers it. "Met" means that the named run holds the limit
 at every corner it names. Figures are given in the README's results table
 (from the CI sign-off run) and in the records under records/, and are not
@@ -28,10 +28,8 @@ repeated here.
      - Cos and Cc of 25 pF each. The noise bench sums three held
        configurations: V(N) - V(SENSE) with every reset switch on, V(SENSE)
        with S_AZ open and S_X on, and OUT in integrate.
-     - noise row at every corner. Open: 1.68 fF at ff_hot (1.47 fF at tt,
-       1.24 fF at ss_cold) after the second of three attempts; the
-       first-stage mirror and the second-stage load put too much noise on
-       N and OUT. On signoff/pending.
+     - noise row at every corner. Open after three attempts (S-2), on
+       signoff/pending.
    * - DR-2
      - Output range. The MIM moves about 12 % with the cap corner and the die
        does not, so a fixed die pushes OUT to 0.18 V or 1.14 V, where 60 dB
@@ -39,11 +37,12 @@ repeated here.
      - serious
      - Every bench sets the die from the corner's MIM parameters as Cref + dC.
        OTA gain of 70 dB or more and S_FB conduction over 0.15 V to 1.15 V.
-     - transfer bench (function, inl) at every corner: met, gain error
-       -0.047 % at worst, INL 0.030 mV at worst. OTA gain of 71.2 dB or more
-       over 0.15 V to 1.15 V and S_FB at 2.8 kOhm or less in the block
-       benches. ``make cases`` runs a nominal die at both cap corners
-       (-0.048 % and 0.018 mV at worst); CI does not run it.
+     - transfer bench (function, inl) at every corner: met. The OTA's least
+       gain over 0.15 V to 1.15 V and the S_FB resistance are in
+       records/blocks.txt; at ff_hot the gain falls just under the 70 dB of
+       the budget, and the INL row that the budget serves is met with a wide
+       margin. ``make cases`` runs a nominal die at both cap corners
+       (records/cases.txt).
    * - DR-3
      - Regular PMOS thresholds of 0.8 V to 1.1 V leave S_FB dead from 0.83 V
        to 1.2 V at ss_cold, and a regular driver pull-up with 0.9 V across
@@ -52,9 +51,8 @@ repeated here.
      - S_FB is an LVT transmission gate and the driver pull-ups are
        pfet_01v8_lvt. The PMOS halves of S_X, S_AZ and S_P only balance
        charge.
-     - settling (1.86 us) and transfer at ss_cold: met. S_FB at 2.8 kOhm
-       or less over the output range and EXC rise of 7.35 ns at ss_cold in
-       the block benches.
+     - settling and transfer at ss_cold: met. S_FB resistance over the
+       output range and the EXC edges at ss_cold in records/blocks.txt.
    * - DR-4
      - Droop. With a 5 pF Cos, charge into N reaches OUT at 1.2 mV/fC, and
        S_AZ at negative full scale leaks in subthreshold with its gate only
@@ -64,7 +62,7 @@ repeated here.
        T-switch whose middle node is held at VCM while it is open, so the
        device on N sees no voltage across it. The droop bench holds both
        signs.
-     - droop row at ff_hot, both signs: met, 0.206 mV on the schematic.
+     - droop row at ff_hot, both signs, on the extracted core: met.
    * - DR-5
      - Reset-loop stability. In reset OUT also drives Cos + Cin through S_AZ,
        about 60 pF, and R_AZ (Cos + Cin) adds a pole. An OTA sized for 35 pF
@@ -74,7 +72,7 @@ repeated here.
        S_AZ is four transmission gates in parallel on each side of the
        T-switch to keep its pole well above the crossover.
      - stability row, reset and integrate loops with their real loads, at
-       every corner: met, 74.7 deg at ff_hot.
+       every corner: met.
    * - DR-6
      - Start-up figure. A multiplier stuck at zero is within 2 % of its own
        final value at once and passes, and a good one that settles before
@@ -84,8 +82,8 @@ repeated here.
        0 when already settled. When the current never reaches half of the
        reference, or never settles, the figure is the whole run after VDD
        reaches 90 % (60 us or more), a lower bound that fails the row.
-     - startup row at every corner and both ramps: met, 3.64 us at worst.
-       The planted fault that disconnects the start-up branch is caught.
+     - startup row at every corner and both ramps: met. The planted fault
+       that disconnects the start-up branch is caught.
    * - DR-7
      - Small-signal decks of the integrate configuration. SENSE and N have
        no DC path, so gmin and the amplifier rails set the operating point,
@@ -93,7 +91,7 @@ repeated here.
      - serious
      - A DC path from SENSE to VCM and from N to OUT in those decks only,
        analyses from 1 kHz, and no figure when OUT at the operating point is
-       more than 20 mV from VCM. The plan's 1 Tohm could not hold the
+       more than 20 mV from VCM. A 1 Tohm path could not hold the
        junction leakage at ff_hot (about 5 pA on N), so the paths are 1 Gohm
        with gmin lowered to 1 fS. Their pole lies below 10 Hz and their noise
        adds under 1 uV.
@@ -106,20 +104,22 @@ repeated here.
      - The drawn core gets its layout key and its own configuration of kind
        analog. Until then the pending list says that these rows are judged
        on the schematic.
-     - core-layout in signoff/pending. Open until the core is drawn.
+     - signoff/core.toml (DRC, LVS, extraction and a settling row on the
+       core alone) and the layout key of the core in signoff/readout.toml,
+       so offset, settling and droop run on the extracted core.
    * - DR-9
      - Settling feedback factor. With Cx = Cref + 2 pF, cap high and the
        Cos to Cin divider, beta is 0.17, not 0.19.
      - minor
      - Unity-gain frequency of 3.2 MHz or more at ss_cold.
-     - settling row at ss_cold: met, 1.86 us on the schematic.
+     - settling row at ss_cold, on the extracted core: met.
    * - DR-10
      - Offset budget. The Cref mismatch of 0.47 fF is one sigma, so 0.25 mV
        at three sigma.
      - minor
      - The budget states three sigma.
-     - offset row, 30 mismatch samples at every corner: met, 1.64 mV at
-       ff_hot on the schematic.
+     - offset row, 30 mismatch samples at every corner, on the extracted
+       core: met.
    * - R-1
      - range_fsm had ports but no behaviour. "Under" could be read as the
        output below its lower limit or as a signal too small, and with the
@@ -180,7 +180,7 @@ repeated here.
    * - S-6
      - Files opened with summaries, size comments strung facts together, the
        noise figures appeared in four places, and the documents referred to
-       a plan.
+       the architecture document instead of stating the design.
      - minor
      - Title-only heads, short size comments, each figure given once,
        documents written to the reader.
@@ -225,7 +225,7 @@ repeated here.
      - Not built yet. It waits for the model and stands in signoff/pending.
    * - S-12
      - With Cos in series with the amplifier input, the finite-gain error is
-       about twice the form the plan gave.
+       about twice the simpler form.
      - minor
      - Derive the error for this circuit in the model, and check the Cps
        record against transistor runs at 0 and 20 pF.
