@@ -40,8 +40,8 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Whole circuit at the typical corner: the nine-point transfer table
-transfer: netlists
+# Whole circuit at the typical corner, on the extracted core: the nine-point transfer table
+transfer: netlists build/core_as_built.spice
 	@signoff sim signoff/readout.toml transfer --corner tt --out build/transfer
 	@test -s build/transfer/spec/transfer/tt/post.log || { echo "the transfer bench left no post.log"; exit 1; }
 	@grep '^transfer: ' build/transfer/spec/transfer/tt/post.log
@@ -107,7 +107,7 @@ clean:
 # the phase-line coupling in its extraction, and a picture of it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_LAYOUT := $(wildcard layout/ota.tcl)
-.PHONY: layout coupling layout-png
+.PHONY: layout coupling layout-png mim-unit
 layout: build/core.gds
 
 build/core.gds: layout/core.tcl $(OTA_LAYOUT) | build
@@ -125,8 +125,33 @@ build/core_as_built.spice: build/core.gds build/core.spice layout/as_built.py
 	$(PYTHON) layout/as_built.py build/extracted/core.spice $@
 
 coupling: build/core.gds build/core.spice
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/coupling.py build/extracted/core.spice
+	@mkdir -p records
+	@{ echo "Phase-line coupling in the extracted core"; echo; echo "Command: make coupling"; \
+	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	  echo "Netlist: build/extracted/core.spice from signoff extract signoff/core.toml core"; echo; } > records/coupling.txt
+	@signoff extract signoff/core.toml core >> records/coupling.txt 2>&1 \
+	  || { echo "Result:  extraction failed"; } >> records/coupling.txt
+	@if $(PYTHON) layout/coupling.py build/extracted/core.spice >> records/coupling.txt 2>&1; then \
+	  echo "Result:  every coupling under 0.3 fF" >> records/coupling.txt; cat records/coupling.txt; \
+	else echo "Result:  failed, see the line above" >> records/coupling.txt; cat records/coupling.txt; exit 1; fi
+
+# The kit's MIM unit extracted alone, which shows the capacitance Magic adds
+# between its plates
+mim-unit:
+	@mkdir -p build/mim_unit records
+	@{ echo "MIM units extracted alone"; echo; echo "Command: make mim-unit"; \
+	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	  echo "Run:     magic on layout/mim_unit.tcl, one generator unit a cell, flat, capacitance extracted"; echo; } > records/mim_unit.txt
+	@cd build/mim_unit && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_unit.tcl < /dev/null > magic.log 2>&1 \
+	  || { echo "Result:  magic failed" >> $(CURDIR)/records/mim_unit.txt; exit 1; }
+	@for unit in unit_11_03 unit_22_21 unit_22_2; do \
+	  test -s build/mim_unit/$$unit.spice || { echo "Result:  no netlist for $$unit" >> records/mim_unit.txt; exit 1; }; \
+	  echo "$$unit:" >> records/mim_unit.txt; grep -v '^\*' build/mim_unit/$$unit.spice | grep -E '^(X|C)' >> records/mim_unit.txt; echo >> records/mim_unit.txt; \
+	done
+	@echo "Result:  three units extracted" >> records/mim_unit.txt
+	@cat records/mim_unit.txt
 
 layout-png: build/core.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }

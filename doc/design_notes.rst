@@ -2,46 +2,46 @@ Design notes
 ============
 
 Each entry is a failure met while the readout was built, with its cause and
-its fix, so that you do not walk into the same trap twice. Figures in an
-entry come from the run it names. Where it names none, they come from
-``signoff sim`` of the bench and corner named, on the schematic netlists of
-that time. The current figures are those of the README.
+its fix, so that you do not walk into the same trap twice. A figure in an
+entry comes from a CI sign-off run or a record under records/, which the
+entry names. Trials that no record holds are described without figures. The
+current figures are those of the README.
 
 Transfer points scattered by half a millivolt
 ---------------------------------------------
 
 With ngspice's default relative tolerance the nine transfer points scattered
-by up to 0.6 mV about a straight line, which read as 0.53 mV of INL, and the
-output at dC = 0 moved by 0.4 mV between runs. The charge held on the sense
-node is only as exact as the step control allows. The sign-off configuration
-sets reltol to 1e-4, after which the same run gives 0.03 mV of INL. It costs
+about a straight line by a large part of a millivolt, which read as INL, and
+the output at dC = 0 moved between runs. The charge held on the sense node is
+only as exact as the step control allows. The sign-off configuration sets
+reltol to 1e-4, after which the scatter lies far below the INL row. It costs
 about three times the CPU time.
 
 Output drifting for tens of microseconds after power-up
 -------------------------------------------------------
 
-At ff_hot the first settling and droop runs read 3.7 us and 3 mV. The output
-crept upward by about 0.4 mV/us after the step had settled. The cause was not
+At ff_hot the first settling and droop runs failed their rows, because the
+output crept upward after the step had settled. The cause was not
 leakage. Power-up draws a few tens of picocoulombs from the VCM pin, whose
 100 ohm and 100 nF recover with a 10 us time constant, and in integrate OUT
 follows VCM with a gain of C_SENSE/Cf, about 5.5. The whole-circuit benches
 now measure in the fifth period, or start the hold after four periods, when
-the reference is within microvolts. Settling then reads 1.35 us and droop
-0.21 mV at ff_hot. The datasheet must state that VCM has to be quiet to a
-few microvolts during an integrate phase.
+the reference is within microvolts, and both rows are met. The datasheet
+must state that VCM has to be quiet to a few microvolts during an integrate
+phase.
 
 Operating point of the integrate loop
 -------------------------------------
 
-The first stability run at tt put OUT 600 mV away from VCM in the integrate
-configuration. The 1 Tohm resistor that gives N its DC path is as weak as the
+The first stability run at tt put OUT hundreds of millivolts away from VCM
+in the integrate configuration. The 1 Tohm resistor that gives N its DC path is as weak as the
 simulator's default gmin of 1 pS across every junction, so the junctions on N
-divided it down. With gmin set to 1 fS tt was mended, but at ff_hot OUT still
-sat 1.38 V from VCM. Junction leakage on N is about 5 pA there (measured with
-N forced to 0.6 V), and 5 pA across 1 Tohm is 5 V. The small-signal decks now
-use 1 Gohm paths with gmin at 1 fS. The operating point then lands within
-7 mV of VCM at every corner, the paths' pole sits below 10 Hz against a sweep
-from 1 kHz, and their noise adds under 1 uV.
+divided it down. With gmin set to 1 fS tt was mended, but at ff_hot OUT was
+still far from VCM. Junction leakage on N is a few pA there, which across
+1 Tohm is volts. The small-signal decks now use 1 Gohm paths with gmin at
+1 fS. The operating point then lands within the 20 mV that the benches check
+at every corner, the paths' pole sits below 10 Hz against a sweep from 1 kHz,
+and their noise is negligible.
 
 Missing AC source in the noise deck
 -----------------------------------
@@ -71,8 +71,7 @@ run from their own configuration (benches/blocks.toml).
 Noise above its budget
 ----------------------
 
-The first-cut OTA gave 1.53 fF at tt, 1.31 fF at ss_cold and 1.77 fF at
-ff_hot against 1.0 fF (noise bench, schematic). A budget of 2.5 kT/Cc for
+The first-cut OTA missed 1.0 fF at every corner. A budget of 2.5 kT/Cc for
 the amplifier assumes the input pair alone. Per-device summaries from
 .noise of the bench's three configurations showed three causes: bias noise
 on VBP, the first-stage NMOS mirror (a gm near that of the pair, with the
@@ -81,9 +80,9 @@ about 12 MHz, past the unity-gain frequency, from the nulling resistor and
 the second stage.
 
 Attempt 1 put an RC low-pass of about 120 kOhm and 20 pF between the bias
-and the gates of the tail and the second-stage load. It gave 1.42, 1.21 and
-1.60 fF, but droop at ff_hot rose from 0.21 mV to 0.46 mV and the gain
-error at tt moved by 0.09 %. Each output step kicks the slow node through
+and the gates of the tail and the second-stage load. It lowered the noise a
+little, but droop at ff_hot doubled, close to its limit, and the gain error
+at tt moved. Each output step kicks the slow node through
 the gate-drain capacitance of the second-stage load, and the kick was still
 decaying when the hold began. The attempt was withdrawn.
 
@@ -96,23 +95,23 @@ Cos when S_AZ opens and the noise frozen on SENSE when S_X opens as
 independent, which holds only when S_X opens five or more SENSE time
 constants later. P1E led P1 by about 3 ns against a time constant of 5 ns
 at tt and 10 ns at ss_cold, so the two samples were correlated, and the
-honest figures were near 1.56 fF at tt and 1.81 fF at ff_hot. The phase
+honest figures were higher still (design review, finding S-1). The phase
 generator bench now prints the gap against R_SX C_SENSE at every corner.
 The first fix, delay inverters of L = 8 in the P1E path, was sized for an
 S_X of about 300 ohm. The bench measured 705 ohm at ss_cold (S_X is an NMOS
 with 1.02 V of gate drive at 1.62 V, and its PMOS is off near VCM), so the
-time constant was 21 ns and the gap of 61 ns only 2.9 of them, and 3.3 to
-4.3 at the crossings (``make crossings``). The inverters now have L = 12,
-which gives about 93 ns at tt, 135 ns at ss_cold and 71 ns at ff_hot, six
-time constants or more at every corner and crossing.
+time constant was 21 ns and the gap only about three of them, and not five
+at any crossing either. The inverters now have L = 12, which gives six time
+constants or more at every corner and crossing (records/blocks.txt,
+records/crossings.txt).
 
 Attempt 3 was sized from the budget below, taken at ff_hot. Four changes
 went in together, and each was tried alone first on copies of the noise deck:
 
 - The mirror is nfet_01v8_lvt W = 28 L = 4, a lower gm at a VGS that keeps
-  D1 0.22 V under the tail at ff_hot. Mirrors of still lower gm put D1
-  within 0.15 V of the tail there, the pair left saturation, and the output
-  noise doubled.
+  D1 0.21 V under the tail at ff_hot (records/blocks.txt). Mirrors of still
+  lower gm put D1 so close to the tail there that the pair left saturation
+  and the output noise rose sharply.
 - The bias cell's NMOS have 16 times their area (MN1 W = 20 L = 8, the
   largest flicker source at OUT), the VBP unit has four times (W = 40 L = 4),
   and the reference is about 40 uA at tt (R1 L = 15), so that the tail's
@@ -123,16 +122,17 @@ went in together, and each was tried alone first on copies of the noise deck:
   phase margin.
 - A low-pass on the gate of the second-stage load alone, and one on the
   tail alone, were tried and left out. A noise-free source on the tail's
-  gate took the integrate noise at ff_hot from 120 uV to 77 uV, so the bias
-  noise reaches OUT through the tail, which the first stage's systematic
+  gate removed most of the bias noise at OUT, where one on the load's gate
+  removed none, so the bias noise reaches OUT through the tail, which the first stage's systematic
   imbalance (D1 against O1) turns into a differential signal. It lies
   between 1 kHz and 1 MHz, below any corner that an on-chip RC can reach
   without adding its own kT/C.
 
-Two sizings on the way failed other rows. With 3 tail units and Cc of 35 pF,
-settling at ss_cold took 2.41 us. With 4 tail units and 3 load units, the
-phase margin at ss_cold fell to 62.8 degrees. The committed sizing (3 tail
-units, 4 load units, Cc 30 pF) gives 69.9 degrees and 2.03 us there.
+Two sizings on the way came too close to other rows. With 3 tail units and
+Cc of 35 pF, settling at ss_cold came within a tenth of a microsecond of its
+limit. With 4 tail units and 3 load units, the phase margin at ss_cold came
+within a few degrees of its limit. The committed sizing (3 tail units,
+4 load units, Cc 30 pF) keeps margin on both rows.
 
 Noise budget of attempt 3 at ff_hot, from ``make noise-budget``
 (records/noise_budget.txt, schematic), in percent of the noise power of each
@@ -188,15 +188,12 @@ does not depend on the mirror's VGS (a cascoded or folded first stage).
 Input pair short of gm at 70 uA
 -------------------------------
 
-With 70 uA in the first stage the unity-gain frequency stayed
-under 3.2 MHz at ss_cold. The pfet_01v8_lvt pair only reaches a gm/Id of
-about 15 at any practical size, so 0.7 mS needs about 50 uA a side. The
-first stage then ran at 100 uA and the second at 200 uA. The wide pair
-brings 2.4 pF to 3.3 pF of input capacitance against the 1.3 pF that a beta
-of 0.17 assumes, so
-beta times the unity-gain frequency at ss_cold is 0.57 MHz (by hand, from
-the 3.44 MHz of the OTA block bench at ss_cold) against the
-0.50 MHz that the settling budget needs.
+With 70 uA in the first stage the unity-gain frequency stayed under
+3.2 MHz at ss_cold. The pfet_01v8_lvt pair only reaches a gm/Id of about 15
+at any practical size, so 0.7 mS needs about 50 uA a side, and the first
+stage has run at 100 uA or more since. The wide pair brings a few pF of input
+capacitance, more than a beta of 0.17 assumes, so the unity-gain frequency at
+ss_cold must carry the difference (records/blocks.txt).
 
 Start-up fault read as a broken bench
 -------------------------------------
@@ -219,17 +216,16 @@ the schematics of its children.
 Offset mean from the auto-zero switch
 -------------------------------------
 
-At ff_hot the 30-sample offset was a 1.17 mV mean with a 0.48 mV three
-sigma, so the mean set the figure. ``make offset-split``
+At ff_hot most of the 30-sample offset was its mean (design review,
+finding S-3). ``make offset-split``
 (records/offset_split.txt, schematic) reruns the nominal offset with one
 switch group at a time replaced by a charge-free ideal switch, which shows
 each group's share. At ff_hot, S_AZ gives 0.83 mV of the 0.87 mV nominal
 offset, and S_X, S_P and S_FB give 0.03, 0.03 and -0.01 mV. S_AZ opens
 first, and about a sixth of the channel charge of its four inner legs is
-left on N after the half-size dummies have taken theirs back. Moving P1 to
-five SENSE time constants after P1E already lowered the 30-sample figure at
-ff_hot to 1.19 mV, within the 1.2 mV aimed at on the schematic. If the drawn
-core needs more margin, resize the N-side dummies of the inner legs against
+left on N after the half-size dummies have taken theirs back. The longer
+P1E lead already brought the 30-sample figure at every corner under the
+1.2 mV aimed at on the schematic. If the drawn core needs more margin, resize the N-side dummies of the inner legs against
 this split, because the other switches barely matter.
 
 Wrong block edited by a schematic script
@@ -245,15 +241,16 @@ next component line.
 MIM units extracted five percent large
 --------------------------------------
 
-The first extraction of the drawn core put 246 fF between SENSE and P and
-245 fF between SENSE and REFD, and the transfer on the extracted core read
-a gain error of -4.7 % at tt. Magic's SKY130 rules charge metal4 over
+The first extraction of the drawn core put about 5 % of Cf between SENSE
+and P, and as much of Cref between SENSE and REFD, so the transfer on the
+extracted core read a gain error of about -5 %. Magic's SKY130 rules charge metal4 over
 metal3 at 84 aF/um2 and keep the MIM top plate on a plane of its own, so
 they count the metal4 that covers each top plate as coupling to the bottom
 plate, although the top plate lies between the two and carries that field.
-Extracted alone, one 0.25 pF unit of the kit's generator gains 11.4 fF this
-way and one 1 pF unit 43.9 fF, which accounts for all but about 16 fF of
-each array's wiring. The rest is real wiring and fringe to the neighbours.
+Extracted alone (``make mim-unit``, records/mim_unit.txt), one 0.25 pF unit
+of the kit's generator gains 11.4 fF this way and one 1 pF unit 43.9 fF,
+which accounts for nearly all of each array's wiring. The rest is real
+wiring and fringe to the neighbours.
 
 The extraction is signed off as Magic gives it. The whole-circuit decks take
 Cref and Cf as built: ``make build/core_as_built.spice`` sums the extracted

@@ -208,7 +208,10 @@ repeated here.
      - Each phase runs beside its bar with a shield between the pair and the
        sensitive nets. ``make coupling`` prints the coupling from each phase
        net to N, SENSE and OUT in the extraction.
-     - offset row on the extracted core, and the coupling printout.
+     - offset row on the extracted core: met. ``make coupling``
+       (records/coupling.txt): open, because P1E and P1EB each couple more
+       than 0.3 fF to N and OUT through the contacts of the S_AZ devices
+       themselves, although the two nearly cancel. On signoff/pending.
    * - S-10
      - The noise levers need headroom under the tail that the regular NMOS
        mirror did not leave at ff_hot.
@@ -234,6 +237,6 @@ repeated here.
      - A lead set at ff_hot is fewer than five SENSE time constants at
        ss_cold, because the time constant grows faster than the delays.
      - minor
-     - The lead is set from the slowest corner and crossing, and the
+     - The P1E lead is set from the slowest corner and crossing, and the
        phasegen bench prints the ratio at each.
      - records/blocks.txt and records/crossings.txt. Met.

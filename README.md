@@ -35,140 +35,179 @@ changes from the published 3 um design are in the port note
            N -S_AZ(P1E)- OUT          SENSE =Cf= P,  P -S_P(P1)- VCM,  P -S_FB(P2)- OUT
            SENSE =Cref= REFD          S_AZ is a T-switch whose middle node goes to VCM when open
 
+## Results
+
+Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
+commit f668b5e with an empty HOME, on 2026-12-25. The whole-circuit rows run
+on the extracted core (capacitance only) with the bias, phase generator and
+drivers as schematics. signoff words such a row "met on the schematic",
+because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
+samples. Noise is an estimate from .noise of three held configurations plus
+sampled kT/C, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.046 % | | | met |
+| function, gain error | -1 % to 1 % | -0.046 % | -0.049 % | -0.069 % | met |
+| offset | -2 mV to 2 mV | 0.85 mV | 0.55 mV | 1.35 mV | met |
+| offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.010 mV | 0.008 mV | 0.046 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.63 us | 2.12 us | 1.47 us | met |
+| noise, input-referred per sample (estimate) | at most 1 fF | 1.03 fF | 0.92 fF | 1.13 fF | not met after three attempts, on signoff/pending |
+| noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
+| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.095 mV | met |
+| supply_current, mean VDD current | at most 400 uA | 364 uA | | | met |
+| stability, worse of the reset and integrate loops | at least 60 deg | 72.5 deg | 70.3 deg | 74.6 deg | met |
+| startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.5 and 8.8 us | 1.4 and 7.3 us | met |
+| model_agreement | at most 1 mV | | | | not measured, the model is not built yet |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | not measured, range_fsm is not built yet |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | | not measured, range_fsm and its flow are not built yet |
+
+The drawn core has its own configuration, signoff/core.toml, which ended in
+SIGNOFF PASS in the same run: zero DRC errors in Magic's full rules and in
+the kit's KLayout deck, an LVS match, capacitance extraction, and the
+settling of the core alone with phases through real edges (core_settling,
+at most 2.5 us) at 1.67 us at tt, 1.51 us at ss_cold and 1.83 us at ff_hot
+on the extracted core.
+
+The planted faults caught in that run are the disconnected bias start-up
+branch (startup row) and a Cf/Cref interleave slip in the layout script
+(LVS). Rows not met, and every part of the specification not built yet, are
+listed in signoff/pending, which CI prints. Among them, the coupling from
+P1E and P1EB to N and OUT in the extracted core is over the 0.3 fF aimed at
+(records/coupling.txt), although the two phases nearly cancel and the offset
+row holds.
+
+The extracted Cf and Cref carry about 245 fF of wiring each, nearly all of it
+metal4 over metal3 under the MIM top plates, which Magic's rules count
+although the top plate shields it. The whole-circuit decks set the die and
+the ideal gain from Cref and Cf as built (design notes, "MIM units extracted
+five percent large").
+
+## Getting started
+
+You need these tools, all of which are on the project's machines:
+
+| Tool | Version used | What for |
+|---|---|---|
+| ngspice | 45 | every simulation |
+| xschem | 3.4.7 | netlists from the schematics |
+| Magic | 8.3.629 | the drawn core, its DRC and extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | the kit's DRC deck, and the layout picture (Python module) |
+| GNU make, Python 3.11 | | build, measurement scripts, with numpy and pytest |
+| signoff | 1.6c | the project's sign-off tool, installed at /opt/signoff |
+
+The SKY130 kit (sky130A) must lie under PDK_ROOT, /opt/pdk by default.
+
+To run the whole circuit at the typical corner and print the nine-point
+transfer table (dC, VOUT, the least-squares line and the INL), type
+
+    make transfer
+
+It builds the netlists, draws and extracts the core, and runs the transfer
+bench on the extracted core through `signoff sim`, which takes about seven
+minutes. To run the unit tests of the
+measurement scripts (a few seconds), type
+
+    make test
+
+CI (`.ci/run`, about 21 minutes on eight cores) installs the Python
+packages, builds the netlists, draws and extracts the core, runs `make test`,
+runs `signoff run` whole on every configuration in signoff/ and prints
+signoff/pending. A configuration is signed off only when the last line of
+`signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that
+failed is on the pending list, which is not a sign-off.
+
+## Blocks
+
 | Block | File | Content |
 |---|---|---|
-| bias | cells/bias.sch | Beta multiplier with a start-up branch, res_high_po resistor, 10 uA reference |
-| ota | cells/ota.sch | Two-stage Miller OTA, pfet_01v8_lvt input pair, 25 pF MIM Cc with a res_high_po nulling resistor |
-| tgate, tgate_lvt | cells/tgate.sch, cells/tgate_lvt.sch | Transmission gates with half-size dummies; the LVT one is S_FB |
-| core | cells/core.sch (generated by cells/gen_core.py) | OTA, S_X, S_AZ, S_P, S_FB, Cos (25 x 1 pF), Cf and Cref (20 x 0.25 pF each), 30 dummy units |
+| bias | cells/bias.sch | Beta multiplier with a start-up branch, res_high_po resistor, 40 uA reference |
+| ota | cells/ota.sch | Two-stage Miller OTA, pfet_01v8_lvt input pair, nfet_01v8_lvt mirror, 30 pF MIM Cc with a res_high_po nulling resistor |
+| tgate, tgate_lvt | cells/tgate.sch, cells/tgate_lvt.sch | Transmission gates with half-size dummies, the LVT one is S_FB |
+| core | cells/core.sch (generated by cells/gen_core.py), layout/core.tcl and layout/ota.tcl | OTA, S_X, S_AZ, S_P, S_FB, Cos (25 x 1 pF), Cf and Cref (20 x 0.25 pF each), 30 dummy units |
 | phasegen | cells/phasegen.sch | Non-overlapping phase generator from CLK, cross-coupled NOR with delay chains |
 | driver | cells/driver.sch | Inverter supplied from VREFP with an LVT pull-up, so its output swings 0 to VREFP |
 | readout | spice/readout.spice | Top level, pins VDD VSS VCM VREFP CLK EXC SENSE OUT |
 
 Every leaf cell is an xschem schematic with the reason for each size beside
-the device and its estimated wire loads kept apart from the devices. The top
-level is hand-written SPICE.
+the device. The top level is hand-written SPICE and carries estimated wire
+loads between the blocks.
 
 ## Phases
 
 CLK high is reset (phase 1) and CLK low is integrate (phase 2). In reset
 the OTA is a unity-gain follower, Cos stores its offset, and SENSE and P sit
-at VCM. When CLK falls, P1E opens S_AZ first and P1 then opens S_X and S_P.
-After a non-overlap gap P2 closes S_FB, and 20 ns or more later DRV falls,
-which takes EXC to 0 and REFD to VREFP. The loop then holds SENSE at VCM and
-moves VP (Cx - Cref) onto Cf. A hold is phase 2 with CLK held low.
+at VCM. When CLK falls, P1E opens S_AZ first, and P1 opens S_X and S_P six
+or more SENSE time constants later (93 ns at tt), so that the noise frozen on
+Cos and on SENSE is independent. After a non-overlap gap P2 closes S_FB, and
+20 ns or more later DRV falls, which takes EXC to 0 and REFD to VREFP. The
+loop then holds SENSE at VCM and moves VP (Cx - Cref) onto Cf. A hold is
+phase 2 with CLK held low.
 
-## Results
+## Layout
 
-Every figure below comes from `signoff run signoff/readout.toml` on the
-schematic netlists (no layout is drawn yet), with the whole circuit on
-transistors. Offset is |mean| + 3 sigma of 30 mismatch samples. Noise is an
-estimate from .noise of three held configurations plus sampled kT/C, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient.
+The core is drawn by layout/core.tcl and layout/ota.tcl from the kit's
+device generators and built by `make layout`. The OTA (top) has its input
+pair in two cross-coupled rows with end dummies inside a guard ring, an
+interdigitated mirror with its own ring, and Cc as a 6 x 5 array. Below it,
+Cos is a 5 x 5 array, and Cf and Cref are interleaved in one 8 x 5 array
+with a common centroid inside a ring of 30 dummy units. The switches stand
+in one column, with each phase beside its bar between VSS shields. The core
+is 305.8 um by 539.3 um (0.165 mm2). That is more than the 0.1 mm2 estimated for it, because the arrays, the switch column and the OTA stand apart with room between them and have not been compacted. The picture is drawn from build/core.gds by `make
+layout-png`.
 
-Run: `signoff run signoff/readout.toml` in `.ci/run` on a clean clone,
-2026-12-25, schematic netlists. "Worst" is the figure furthest toward the
-limit over the corners named; the spread is over the same corners.
-
-| Row | Limit | Worst (schematic) | At | Spread over corners | Status |
-|---|---|---|---|---|---|
-| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.0405 % | tt | - | met |
-| function, gain error | -1 % to 1 % | -0.0470 % | ss_cold | -0.0470 to -0.0405 % (tt, ss_cold, ff_hot) | met |
-| offset, abs(mean) + 3 sigma of 30 mismatch samples | -2 mV to 2 mV | 1.64 mV | ff_hot | -0.25 to 1.64 mV (tt, ss_cold, ff_hot) | met on the schematic; stated on the extracted layout, which is not drawn yet |
-| offset_stretch | -0.5 mV to 0.5 mV | 1.64 mV | ff_hot | as above | stretch goal missed |
-| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.0299 mV | tt | 0.0112 to 0.0299 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.86 us | ss_cold | 1.29 to 1.86 us | met on the schematic; stated on the extracted layout |
-| noise, input-referred per sample (estimate) | at most 1 fF | 1.68 fF | ff_hot | tt 1.47, ss_cold 1.24, ff_hot 1.68 fF | not met, on signoff/pending |
-| noise_stretch | at most 0.5 fF | 1.68 fF | ff_hot | as above | stretch goal missed |
-| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | 0.206 mV | ff_hot | - | met on the schematic; stated on the extracted layout |
-| supply_current, mean VDD current | at most 400 uA | 319 uA | tt | - | met |
-| stability, worse of the reset and integrate loops | at least 60 deg | 74.7 deg | ff_hot | 74.7 to 83.6 deg | met |
-| startup, bias within 2 % after VDD passes 90 % | at most 20 us | 3.64 us | ss_cold, 100 us ramp | 0 to 3.64 us (three corners, 1 us and 100 us ramps) | met |
-| model_agreement | at most 1 mV | - | - | - | not measured: the model is not built yet |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | - | - | - | not measured: range_fsm is not built yet |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 ns | - | - | - | not measured: range_fsm and its flow are not built yet |
-
-The planted fault that disconnects the bias start-up branch is caught by
-the startup row in the same run.
-
-Rows not met, and every part of the specification not built yet, are listed
-in signoff/pending, which CI prints.
+![Drawn core](doc/figures/core_layout.png)
 
 ## Curves
 
-Both plots are from the schematic, from the transfer and settling run
-folders at tt of the CI sign-off run of 2026-12-25, drawn by doc/plots.py
-(which needs matplotlib; CI does not draw them).
+Both plots are from the extracted core, from the transfer and settling run
+folders at tt of the CI sign-off run named in the results, drawn by `make
+plots` (records/plots.txt).
 
 ![Transfer at tt: VOUT against Cx - Cref, and the INL from the least-squares line](doc/figures/transfer.png)
 
 ![Settling at tt: VOUT in the integrate phase for +2 pF and -2 pF into 35 pF](doc/figures/settling.png)
 
-## Block benches
+## Records
 
-These figures come from `make blocks` (benches/blocks.toml, schematic), not
-from specification rows.
+Figures that CI does not make come from make targets that write a record
+under records/, naming the command, the date and the commit, failures too.
+The bench records run on the schematic netlists, and the coupling and MIM
+unit records on the layout.
 
-Run: `make blocks` on this machine, 2026-12-24, schematic netlists.
+| Target | Record | What it holds |
+|---|---|---|
+| make blocks | records/blocks.txt | OTA gain, bandwidth, D1 and tail, S_FB resistance, driver edges, phase timing and the P1E lead against R_SX C_SENSE, at the three corners |
+| make crossings | records/crossings.txt | the shortest bench of each block, startup and stability at four crossings of the specification's ranges |
+| make cases | records/cases.txt | the transfer with a nominal 5 pF die at both cap corners |
+| make noise-budget | records/noise_budget.txt | the noise of each held configuration by contributor |
+| make offset-split | records/offset_split.txt | the nominal offset with each switch group made charge-free in turn |
+| make coupling | records/coupling.txt | the coupling from each phase net to N, SENSE and OUT in the extracted core |
+| make mim-unit | records/mim_unit.txt | one MIM unit of each size extracted alone |
+| make plots | records/plots.txt | where the two plots above came from |
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| OTA open-loop gain, least over OUT = 0.15 V to 1.15 V | 75.0 dB | 76.3 dB | 71.2 dB |
-| OTA unity-gain frequency | 4.56 MHz | 3.44 MHz | 6.19 MHz |
-| OTA phase margin in the reset loop, block bench | 73.8 deg | 80.8 deg | 65.1 deg |
-| OTA supply current | 298 uA | 211 uA | 443 uA |
-| S_FB on-resistance, greatest over 0.15 V to 1.15 V | 1011 ohm | 2768 ohm | 497 ohm |
-| Driver EXC rise, 10 % to 90 % | 4.69 ns | 7.35 ns | 3.69 ns |
-| Driver EXC fall, 90 % to 10 % | 2.25 ns | 2.69 ns | 2.15 ns |
-| Driver EXC settled within 0.1 % | 12.3 ns | 17.4 ns | 10.2 ns |
-| Phase gap P1 to P2 | 11.1 ns | 16.4 ns | 8.7 ns |
-| Phase gap P2 to P1 | 14.6 ns | 21.0 ns | 11.7 ns |
-| Delay from P2 to the DRV edge | 37.0 ns | 46.4 ns | 32.9 ns |
-| Greatest skew between a phase and its bar | 0.13 ns or less | 0.13 ns or less | 0.13 ns or less |
-
-`make cases` runs the transfer bench with a nominal die (Cx = 5 pF + dC,
-not moved with the MIM corner) at the cap extremes, which puts OUT nearest
-its rails (design review DR-2). Run on this machine, 2026-12-24, schematic:
-gain error -0.0476 % and INL 0.0182 mV at ss_cold, -0.0458 % and 0.0067 mV
-at ff_hot. These are not specification rows and CI does not run them.
-
-## Getting started
-
-The project needs ngspice, xschem, GNU make, Python 3 with numpy and pytest,
-the SKY130 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the
-project's sign-off tool. A configuration is signed off only when the last
-line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every
-failing item is on the pending list, which is not a sign-off.
-
-Run the whole circuit at the typical corner and print its transfer (gain
-error and INL over nine points from -2 pF to +2 pF):
-
-    make netlists && signoff sim signoff/readout.toml transfer --corner tt
-
-Run the unit tests of the measurement scripts, which CI runs before the
-sign-off:
-
-    make test
-
-CI (`.ci/run`) installs the Python packages, builds the netlists from the
-schematics, runs `make test`, runs `signoff run` whole on every
-configuration in signoff/, and prints signoff/pending.
+At the four crossings every block works, and the startup and stability
+benches hold their rows. The reset-loop margin of the OTA block bench, whose
+load is a 250 ohm and 25 pF stand-in, falls to 59.5 deg at ss with res and
+cap low. The whole-circuit stability bench gives 63.4 deg there, above the
+60 deg of the row. The OTA's least gain over 0.15 V to 1.15 V at ff_hot is
+69.2 dB, just under the 70 dB of its budget, and the INL row that the budget
+serves is met with a wide margin.
 
 ## Run time
 
-One whole-circuit clock period (10 us, every block on transistors) takes
-about 2.9 s of CPU time in ngspice 45 on one thread. This was measured on
-this 8-core machine on 2026-12-25 by running the offset bench at tt alone
-for five clock periods (14.1 s user time) and for one (2.7 s), and dividing
-the difference by four; the one-period run is mostly the operating point
-and the first period.
-
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, including
-the package installation, the netlist build, the unit tests and `signoff
-run` with every corner, 30 mismatch samples per corner and the planted
-fault) took 277 s of wall time on the same machine on 2026-12-25, of which
-the specification rows took 263 s.
+the package installation, the netlist build, the layout and its extraction,
+the unit tests and `signoff run` of both configurations with every corner,
+30 mismatch samples per corner and both planted faults) took 20 min 36 s of
+wall time and 143 min of CPU time on this 8-core machine on 2026-12-25.
+
+One whole-circuit clock period (10 us) with the extracted core takes about
+12 s of CPU time in ngspice 45 on one thread: the offset bench at tt, five
+periods with its operating point, took 64 s alone.
 
 ## Documents
 
