@@ -270,3 +270,28 @@ After ``drc style drc(full)``, Magic's ``gds write`` uses the DRC output
 style, which drops the resistor marker layer (86/20), so the nulling
 resistor extracted as a generic poly resistor and LVS failed. Write the GDS
 before you change the DRC style. The layout scripts never change it.
+
+Phase-line coupling set by the auto-zero switch itself
+------------------------------------------------------
+
+The drawn core was meant to keep every coupling from a phase net to N, SENSE
+and OUT under 0.3 fF (``make coupling``, records/coupling.txt). The wiring
+adds little, because each phase runs beside its bar between VSS shields, but
+P1E and P1EB still couple about 1 fF each to N and to OUT. That is the
+fringe from the source and drain contacts to the gates of the four S_AZ legs
+and their dummies, which grows with the switch width that the reset-loop
+pole needs. Metal over only the middle of each contact row took about a
+quarter off. Because P1E and P1EB move in opposite directions and couple
+almost equally, the unpaired part is under 0.1 fF, and the offset row holds
+on the extracted core. The 0.3 fF aim stays open in signoff/pending. Going
+further needs a narrower S_AZ, which moves its pole toward the crossover.
+
+Extracted net names in lower case
+---------------------------------
+
+The flat extraction names the core's inner nets in lower case (n, p), and
+ngspice folds every node name to lower case anyway. The loop cut of the
+stability bench first compared net names as written, which would have left
+the extracted core uncut. It now compares them in lower case, and it checks
+that it moved exactly as many output fingers as the schematic has, so a cut
+that misses a device fails the bench.
