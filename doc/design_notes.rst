@@ -285,13 +285,3 @@ quarter off. Because P1E and P1EB move in opposite directions and couple
 almost equally, the unpaired part is under 0.1 fF, and the offset row holds
 on the extracted core. The 0.3 fF aim stays open in signoff/pending. Going
 further needs a narrower S_AZ, which moves its pole toward the crossover.
-
-Extracted net names in lower case
----------------------------------
-
-The flat extraction names the core's inner nets in lower case (n, p), and
-ngspice folds every node name to lower case anyway. The loop cut of the
-stability bench first compared net names as written, which would have left
-the extracted core uncut. It now compares them in lower case, and it checks
-that it moved exactly as many output fingers as the schematic has, so a cut
-that misses a device fails the bench.
