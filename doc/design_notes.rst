@@ -280,8 +280,8 @@ adds little, because each phase runs beside its bar between VSS shields, but
 P1E and P1EB still couple about 1 fF each to N and to OUT. That is the
 fringe from the source and drain contacts to the gates of the four S_AZ legs
 and their dummies, which grows with the switch width that the reset-loop
-pole needs. Metal over only the middle of each contact row took about a
-quarter off. Because P1E and P1EB move in opposite directions and couple
+pole needs. Metal over only the middle of each contact row lowers it a
+little. Because P1E and P1EB move in opposite directions and couple
 almost equally, the unpaired part is under 0.1 fF, and the offset row holds
 on the extracted core. The 0.3 fF aim stays open in signoff/pending. Going
 further needs a narrower S_AZ, which moves its pole toward the crossover.
