@@ -66,8 +66,8 @@ proc place {cell x y} {
 # A transmission gate with half-size dummies, in one row centred on y = yc:
 # n dummy (A), n main, n dummy (B), p dummy (B), p main, p dummy (A).
 # A leaves on metal2 at the left edge (yc + 0.3), B at the right edge (yc - 0.3).
-# Source and drain stripes carry metal1 over their middle 30 % only, which takes
-# about a quarter off their coupling to the gate.
+# Source and drain stripes carry metal1 over their middle 30 % only, which lowers
+# their coupling to the gate.
 # Above the devices: a VSS shield on metal3, then CK and CKB as an adjacent pair.
 # Below: VSS and VDD rails on metal1.
 
