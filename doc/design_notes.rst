@@ -98,7 +98,8 @@ at tt and 10 ns at ss_cold, so the two samples were correlated, and the
 honest figures were higher still (design review, finding S-1). The phase
 generator bench now prints the gap against R_SX C_SENSE at every corner.
 The first fix, delay inverters of L = 8 in the P1E path, was sized for an
-S_X of about 300 ohm. The bench measured 705 ohm at ss_cold (S_X is an NMOS
+S_X of about 300 ohm. The bench measured 705 ohm at ss_cold
+(records/blocks.txt) (S_X is an NMOS
 with 1.02 V of gate drive at 1.62 V, and its PMOS is off near VCM), so the
 time constant was 21 ns and the gap only about three of them, and not five
 at any crossing either. The inverters now have L = 12, which gives six time
@@ -222,10 +223,12 @@ finding S-3). ``make offset-split``
 switch group at a time replaced by a charge-free ideal switch, which shows
 each group's share. At ff_hot, S_AZ gives 0.83 mV of the 0.87 mV nominal
 offset, and S_X, S_P and S_FB give 0.03, 0.03 and -0.01 mV. S_AZ opens
-first, and about a sixth of the channel charge of its four inner legs is
-left on N after the half-size dummies have taken theirs back. The longer
-P1E lead already brought the 30-sample figure at every corner under the
-1.2 mV aimed at on the schematic. If the drawn core needs more margin, resize the N-side dummies of the inner legs against
+first, and by hand about a sixth of the channel charge of its four inner
+legs is left on N after the half-size dummies have taken theirs back. On
+the extracted core the 30-sample figure at ff_hot is above the 1.2 mV that
+was aimed at for margin and within the 2 mV limit (CI run in the README).
+The schematic was not run again with the final phase generator. For more
+margin, resize the N-side dummies of the inner legs against
 this split, because the other switches barely matter.
 
 Wrong block edited by a schematic script
@@ -242,8 +245,8 @@ MIM units extracted five percent large
 --------------------------------------
 
 The first extraction of the drawn core put about 5 % of Cf between SENSE
-and P, and as much of Cref between SENSE and REFD, so the transfer on the
-extracted core read a gain error of about -5 %. Magic's SKY130 rules charge metal4 over
+and P, and as much of Cref between SENSE and REFD, so against the model's
+Cf the extracted core has a gain error of about -5 %. Magic's SKY130 rules charge metal4 over
 metal3 at 84 aF/um2 and keep the MIM top plate on a plane of its own, so
 they count the metal4 that covers each top plate as coupling to the bottom
 plate, although the top plate lies between the two and carries that field.

@@ -158,10 +158,11 @@ repeated here.
        layout parasitic.
      - serious
      - ``make offset-split`` reruns the nominal offset with each switch group
-       made charge-free in turn. S_AZ carries nearly all of the mean, and the
-       longer P1E lead already brought |mean| + 3 sigma to 1.2 mV or less at
-       every corner on the schematic.
-     - offset row at every corner, 30 samples, and records/offset_split.txt.
+       made charge-free in turn. S_AZ carries nearly all of the mean. The
+       N-side dummies of its inner legs were not resized.
+     - offset row at every corner, 30 samples, on the extracted core: met,
+       but at ff_hot above the 1.2 mV aimed at for layout margin. The split
+       is in records/offset_split.txt.
    * - S-4
      - The crossings of the specification's ranges had not been run.
      - serious

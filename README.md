@@ -141,7 +141,7 @@ loads between the blocks.
 CLK high is reset (phase 1) and CLK low is integrate (phase 2). In reset
 the OTA is a unity-gain follower, Cos stores its offset, and SENSE and P sit
 at VCM. When CLK falls, P1E opens S_AZ first, and P1 opens S_X and S_P six
-or more SENSE time constants later (93 ns at tt), so that the noise frozen on
+or more SENSE time constants later (93 ns at tt, records/blocks.txt), so that the noise frozen on
 Cos and on SENSE is independent. After a non-overlap gap P2 closes S_FB, and
 20 ns or more later DRV falls, which takes EXC to 0 and REFD to VREFP. The
 loop then holds SENSE at VCM and moves VP (Cx - Cref) onto Cf. A hold is
