@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test transfer blocks cases crossings noise-budget offset-split plots clean
+.PHONY: all netlists test transfer logic flow model model-records blocks cases crossings noise-budget offset-split plots clean
 
 all: netlists
 
@@ -45,6 +45,24 @@ transfer: netlists build/core_as_built.spice
 	@signoff sim signoff/readout.toml transfer --corner tt --out build/transfer
 	@test -s build/transfer/spec/transfer/tt/post.log || { echo "the transfer bench left no post.log"; exit 1; }
 	@grep '^transfer: ' build/transfer/spec/transfer/tt/post.log
+
+# range_fsm testbench and reset test in Icarus, and its OpenROAD flow (build/flow)
+logic:
+	@$(PYTHON) benches/logic.py
+
+flow:
+	@$(PYTHON) flow/run_flow.py
+
+# Model fitted at the typical corner and held against the whole circuit
+model: netlists build/core_as_built.spice
+	@signoff sim signoff/readout.toml model --corner tt --out build/model
+	@cat build/model/spec/model/tt/model_parameters.txt
+
+# Model records: 1000-point linearity, gain error against the stray on SENSE
+# beside transistor runs, drift over temperature, and the parameters moved by
+# the bias fault, with their plots in doc/figures
+model-records: netlists build/core_as_built.spice
+	@$(PYTHON) scripts/model_records.py
 
 # Records of the figures that CI does not make, written by scripts/record.py;
 # a record is written even when a bench fails, and the target then fails.

@@ -1,0 +1,32 @@
+Readout transfer slope with the corner's stray on SENSE
+.include spice/readout.spice
+.include benches/sensor.spice
+.include build/core_as_built.spice
+.include benches/fixture.spice
+
+* die at the corner's Cref + dc_f, stray cps_f from the corner
+Xdie exc sense sensor cx={cref_corner + dc_f} cps={cps_f}
+.param dc_f=0
+
+* sampled at the end of the fifth integrate, as in the transfer bench
+Vclk clk_src 0 pulse({vdd} 0 5u 5n 5n 4.995u 10u)
+Rclk clk_src clk 50
+
+* ideal slope VP/Cf in V/pF, read back as a node
+Videal ideal 0 {vp_nominal/cf_corner*1e-12}
+Rideal ideal 0 1meg
+
+.control
+set num_threads=1
+save out ideal
+foreach dc -2e-12 0 2e-12
+  alterparam dc_f = $dc
+  reset
+  tran 20n 49.99u 49u
+  let vo = v(out)[length(v(out)) - 1]
+  echo "transfer_point dc_f=$dc vout_v=$&vo"
+end
+let slope = v(ideal)[0]*1e12
+echo "transfer_ideal slope_v_per_f=$&slope"
+.endc
+.end
