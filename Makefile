@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test transfer logic flow model model-records blocks cases crossings noise-budget offset-split plots clean
+.PHONY: all netlists test transfer logic flow model model-records corners blocks cases crossings noise-budget offset-split plots clean
 
 all: netlists
 
@@ -74,6 +74,13 @@ CORNERS := tt ss_cold ff_hot
 blocks: netlists
 	@$(RECORD) --record records/blocks.txt --title "Block benches" --command "make blocks" \
 	  --work build/blocks $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),benches/blocks.toml:$(bench):$(corner)))
+
+# Droop and supply current, which the rows judge at one corner, at all three
+# for the datasheet
+corners: netlists build/core_as_built.spice
+	@$(RECORD) --record records/corners.txt --title "Droop and supply current at the three corners" \
+	  --command "make corners" --work build/corners \
+	  $(foreach bench,droop supply,$(foreach corner,$(CORNERS),signoff/readout.toml:$(bench):$(corner)))
 
 # Design review cases outside the rows: the transfer with a nominal die
 # (benches/cases.toml) at both cap corners
