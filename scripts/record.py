@@ -63,7 +63,8 @@ def header(title, command):
         problem = str(error)
     lines.append(f"Commit:  {commit}")
     lines.append("Written by scripts/record.py. Each run is one `signoff sim` of a bench "
-                 "at one corner, on the schematic netlists.")
+                 "at one corner, on the netlists that its configuration names (signoff/readout.toml "
+                 "takes the extracted core, the other configurations the schematics).")
     return lines, problem
 
 
