@@ -9,6 +9,10 @@
 .param cf_corner = {20*cap_unit + cf_wiring}
 .param vp_nominal = 0.9
 
+* The default gmin of 1 pS across every junction would put a few pA on the
+* floating nodes, as much as their junction leakage at ff_hot.
+.options gmin=1e-15
+
 * supply ramped from zero
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0

@@ -101,6 +101,15 @@ def main():
     switch(sheet, "xazs", 1100, -100, "tgate", "AZM", "VCM", "P1EB", "P1E",
            "T-switch shunt, holds AZM at VCM so N sees no leakage")
 
+    # p+ leakage balance on N, a PMOS held off with both diffusions on N
+    attrs = ("name=MBAL L=0.15 W=9 nf=1 mult=1 "
+             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X")
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1900, -100, attrs,
+                {"D": "N", "G": "VDD", "S": "N", "B": "VDD"},
+                "W=9 cancels at 85 C the n+ junction leakage of S_AZ on N beyond its p+")
+
     # offset-storage capacitor, top plate on N
     for index in range(N_COS):
         mim(sheet, f"Cos{index + 1}", 150 * (index % 13), 100 + 150 * (index // 13), UNIT_COS,

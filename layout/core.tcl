@@ -373,6 +373,37 @@ set yPBusHi [expr {[cfy 4] + 5.715 + $yPb}]
 vw metal3 $xPSpine [expr {$yPLo - 0.3}] [expr {max($yPHi, $yPBusHi) + 0.2}] 1.0
 vw metal3 $xNland [expr {[lindex $nA_y 0] - 0.2}] [expr {$yNbus + 0.35}] 1.0
 v3 $xNland $yNbus
+
+# p+ leakage balance on N above the bank: a pfet held off by its gate on VDD,
+# both diffusions on N, its ring on VDD
+set balW 9.0
+set balcell [devkind pfet_01v8_bal sky130_fd_pr__pfet_01v8 w $balW l 0.15 nf 1 guard 1 viagt 100 viagb 100 viasrc 100 viadrn 100]
+set xbal [expr {$xb + 8.0}]
+set ybal [expr {$ybank1 + $balW / 2.0 + 3.0}]
+place $balcell $xbal $ybal
+set in [expr {0.15 / 2.0 + 0.03}]
+set yNbal [expr {$ybal + 0.3}]
+foreach side {-1 1} {
+    set xi [expr {$xbal + $side * $in}]
+    set xo [expr {$xbal + $side * ($in + 0.36)}]
+    pt metal1 $xi [expr {$yNbal - 0.16}] $xo [expr {$yNbal + 0.16}]
+    v1 [expr {($xi + $xo) / 2.0}] $yNbal
+}
+hw metal2 [expr {$xNland - 0.2}] [expr {$xbal + $in + 0.35}] $yNbal 0.3
+v2 $xNland $yNbal
+vw metal3 $xNland [expr {$yNbus - 0.35}] [expr {$yNbal + 0.2}] 1.0
+# gate pad up to the ring; the lower gate contact needs metal1 of its own
+set ygb [expr {$ybal + $balW / 2.0 + 0.205}]
+pt metal1 [expr {$xbal - 0.16}] $ygb [expr {$xbal + 0.16}] [expr {$ybal + $balW / 2.0 + 0.95}]
+pt metal1 [expr {$xbal - 0.16}] [expr {$ybal - $balW / 2.0 - 0.525}] [expr {$xbal + 0.16}] [expr {$ybal - $balW / 2.0 - 0.205}]
+# ring to the VDD column
+set rbal [expr {$ybal - $balW / 2.0 - 0.715}]
+set yVddBal [expr {$rbal - 1.0}]
+pt metal1 [expr {$xbal - 0.3}] [expr {$yVddBal - 0.25}] [expr {$xbal + 0.3}] $rbal
+hw metal1 [expr {$xbal - 0.3}] [expr {$col(VDD) + 0.2}] $yVddBal 0.5
+v123 $col(VDD) $yVddBal
+vw metal4 $col(VDD) $ybank1 [expr {$yVddBal + 0.25}] 1.0
+puts "balance device at $xbal $ybal, N track $yNbal, VDD $yVddBal, bank top $ybank1, N bus $yNbus"
 # REFD spine to the bottom edge
 vw metal3 $xRefdSpine 0 [expr {[cfy 4] + 5.715 + $yRb + 0.3}] 1.0
 
