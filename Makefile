@@ -110,19 +110,19 @@ offset-split: netlists
 	  --command "make offset-split" --work build/offset_split \
 	  $(foreach corner,$(CORNERS),benches/cases.toml:offset_split:$(corner))
 
-# README plots from the folders of the last whole sign-off run, with a record
+# README and datasheet plots from the folders of the last whole sign-off run, with a record
 # of where they came from
 SIGNOFF_RUNS := build/signoff/readout/spec
 plots:
 	@mkdir -p records
-	@{ echo "README plots"; echo; echo "Command: make plots"; \
+	@{ echo "README and datasheet plots"; echo; echo "Command: make plots"; \
 	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
-	  echo "Source:  $(SIGNOFF_RUNS)/transfer/tt and $(SIGNOFF_RUNS)/settling/tt, left by signoff run signoff/readout.toml"; \
+	  echo "Source:  $(SIGNOFF_RUNS)/transfer/tt, $(SIGNOFF_RUNS)/settling/tt and $(SIGNOFF_RUNS)/noise, left by signoff run signoff/readout.toml"; \
 	  echo "Netlist: extracted core with schematic bias, phasegen and driver"; echo; } > records/plots.txt
-	@$(PYTHON) doc/plots.py "extracted core" $(SIGNOFF_RUNS)/transfer/tt $(SIGNOFF_RUNS)/settling/tt >> records/plots.txt 2>&1 \
+	@$(PYTHON) doc/plots.py "extracted core" $(SIGNOFF_RUNS)/transfer/tt $(SIGNOFF_RUNS)/settling/tt $(SIGNOFF_RUNS)/noise >> records/plots.txt 2>&1 \
 	  || { echo "Result:  failed" >> records/plots.txt; cat records/plots.txt; exit 1; }
-	@echo "Result:  both plots written" >> records/plots.txt
+	@echo "Result:  three plots written" >> records/plots.txt
 	@cat records/plots.txt
 
 clean:

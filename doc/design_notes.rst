@@ -288,3 +288,61 @@ little. Because P1E and P1EB move in opposite directions and couple
 almost equally, the unpaired part is under 0.1 fF, and the offset row holds
 on the extracted core. The 0.3 fF aim stays open in signoff/pending. Going
 further needs a narrower S_AZ, which moves its pole toward the crossover.
+
+Measures that keep seven digits
+-------------------------------
+
+The first fit of the model read A0 and Cin from the change of N and SENSE
+when a test charge moves OUT by a full-scale step in the held integrate
+configuration. N moves only about 21 uV there, and ngspice keeps the result
+of a ``meas`` to seven significant digits, so the 0.6 V node came back in
+steps of 0.1 uV. That is a quarter of a percent of the step, which left Cin
+uncertain by about 0.2 pF. The held run now measures behavioural copies of N and
+SENSE less VCM, scaled by 1000, which keep the digits, with reltol at 1e-7.
+The test-charge edge then stopped the run with "timestep too small" when it
+rose in 0.1 us. A 1 us edge with abstol at 1e-14 runs in about 9 s.
+
+Model parameters
+----------------
+
+The model (model/readout_model.py) uses the parameters below, with the
+equations in its docstring. ``benches/model.py`` fits each one at the
+corner from a block run on the extracted core, and writes them to
+model_parameters.txt in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - cref_f, cf_f, cos_f
+     - Cref, Cf and Cos as built
+     - the corner's MIM unit times the unit count, plus the extracted
+       capacitance between their nets
+   * - cps_f
+     - stray on SENSE besides Cx, Cref, Cf and Cos
+     - the die's 10 pF, the top-level wire, and the extracted capacitance
+       from SENSE to every other net
+   * - a0_pos, a0_neg, cin_pos_f, cin_neg_f
+     - large-signal amplifier gain and input capacitance, output above and
+       below VCM
+     - held integrate configuration, a test charge that moves OUT by
+       +-0.34 V, from the changes of OUT, N and SENSE
+   * - q_inj_c
+     - charge left on SENSE when the reset phase ends, referred to Cf
+     - reset held for 45 us with Cx at Cref, one integrate phase, sampled
+       at 49.99 us
+   * - i_leak_pos_a, i_leak_neg_a, v_hold_pos_v, v_hold_neg_v
+     - drift current on Cf at the two full-scale outputs, and those outputs
+     - hold of 100 us at dC = +-2 pF, from its second half
+   * - t_int_s
+     - time from S_AZ opening to the sample
+     - the clock of the benches (4.97 us)
+   * - v_amp_reset_v
+     - amplifier noise sampled on Cos, in excess of kT/(Cos + Cin)
+     - the noise bench's reset configuration, V(N) - V(SENSE)
+   * - v_amp_out_v
+     - amplifier noise at OUT in the integrate phase
+     - the noise bench's integrate configuration

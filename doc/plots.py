@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transfer and settling plots."""
+"""Transfer, settling and noise plots."""
 import os
 import re
 import sys
@@ -59,13 +59,40 @@ def settling(folder, label, netlist):
     print(f"plots: wrote {path}")
 
 
+def noise(folder, netlist):
+    corners = ("tt", "ss_cold", "ff_hot")
+    values = []
+    for corner in corners:
+        path = os.path.join(folder, corner, "run.log")
+        found = re.findall(r"^noise_ff\s*=\s*(\S+)$", open(path).read(), re.M)
+        if len(found) != 1:
+            sys.exit(f"plots: {len(found)} noise_ff lines in {path}")
+        values.append(float(found[0]))
+
+    # bars against the limit
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    axis.bar(corners, values, color="tab:blue")
+    axis.axhline(1.0, color="tab:red", linestyle="--", label="limit 1 fF")
+    for index, value in enumerate(values):
+        axis.text(index, value + 0.02, f"{value:.2f}", ha="center")
+    axis.set_ylabel("input-referred noise (fF rms)")
+    axis.set_title(f"Noise per sample, estimate, {netlist}")
+    axis.set_ylim(0, 1.3)
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    path = os.path.join(OUT, "noise.png")
+    figure.savefig(path, dpi=90)
+    print(f"plots: wrote {path}")
+
+
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py NETLIST TRANSFER_RUN SETTLING_RUN (run folders left by signoff)")
-    netlist, transfer_run, settling_run = sys.argv[1:]
+    if len(sys.argv) != 5:
+        sys.exit("usage: plots.py NETLIST TRANSFER_RUN SETTLING_RUN NOISE_RUNS (folders left by signoff)")
+    netlist, transfer_run, settling_run, noise_runs = sys.argv[1:]
     os.makedirs(OUT, exist_ok=True)
     transfer(transfer_run, os.path.basename(transfer_run.rstrip("/")), netlist)
     settling(settling_run, os.path.basename(settling_run.rstrip("/")), netlist)
+    noise(noise_runs, netlist)
 
 
 if __name__ == "__main__":

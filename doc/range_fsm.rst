@@ -1,9 +1,13 @@
 Autoranging state machine (range_fsm)
 =====================================
 
-This block is not built yet. Its behaviour is fixed here so that the
-comparators, the capacitor bank and the logic testbench are written from one
-reading.
+range_fsm (rtl/range_fsm.sv) chooses the feedback capacitor of the later
+bank from two comparators on the output. It is synthesisable SystemVerilog,
+placed and routed by the kit's OpenROAD flow (flow/), and checked by a
+self-checking testbench and a reset test in Icarus (rtl/tb/), which the
+``logic`` bench runs. The comparators and the capacitor bank are not built
+yet. This description is the one reading that the RTL, the testbench and
+those later blocks follow.
 
 The later feedback bank offers Cf = 5 pF, 50 pF and 150 pF. Two comparators
 watch the output of the integrate phase and report how far it lies from the
