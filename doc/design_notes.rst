@@ -289,6 +289,33 @@ almost equally, the unpaired part is under 0.1 fF, and the offset row holds
 on the extracted core. The 0.3 fF aim stays open in signoff/pending. Going
 further needs a narrower S_AZ, which moves its pole toward the crossover.
 
+Droop hidden by the simulator's gmin
+------------------------------------
+
+The droop row passed at ff_hot for as long as the whole-circuit decks ran
+with ngspice's default gmin. The model's hold runs then showed a drift that
+hardly changed between -20 C and 85 C, which junction leakage cannot do.
+gmin puts 1 pS across every junction, so each junction on N and SENSE near
+0.6 V carried a fixed current of about half a picoampere, opposite to the
+real leakage at ff_hot. With gmin at 1 fS (benches/fixture.spice) the real
+leakage showed and the droop at ff_hot exceeded its limit. In the kit's
+junction models an n+ junction leaks somewhat more than a p+ junction of
+the same size, at every process corner, and S_AZ puts equal n+ and p+ area
+on N, so the net current flows out of N. Charge on N reaches OUT at
+(Cx + Cref + Cps + Cf + Cos)/(Cos Cf), about 0.38 mV/fC, because Cos itself
+must be recharged through Cf.
+
+The fix is a p+ leakage balance on N (MBAL), a pfet_01v8 of W = 9 with both
+diffusions on N and its gate and n-well on VDD. Its channel never conducts
+and it injects no clock charge, and its p+ junctions leak into N about as
+much as the excess n+ leaks out. The ratio of n+ to p+ leakage in the
+models changes little with temperature and not at all with the process
+corner, so the balance holds over the temperature range, and below 50 C
+the leakage is smaller by orders of magnitude anyway. The droop at the three
+corners is in records/corners.txt. Note that silicon need not share the
+models' ratio, and a die whose n+ junctions leak more than modelled shows
+the droop of the old sign.
+
 Measures that keep seven digits
 -------------------------------
 

@@ -62,7 +62,10 @@ repeated here.
        T-switch whose middle node is held at VCM while it is open, so the
        device on N sees no voltage across it. The droop bench holds both
        signs.
-     - droop row at ff_hot, both signs, on the extracted core: met.
+     - droop row at ff_hot, both signs, on the extracted core, with gmin at
+       1 fS so that only junction and channel leakage act: met, with the p+
+       leakage balance on N (design notes, "Droop hidden by the simulator's
+       gmin"). records/corners.txt holds the droop at all three corners.
    * - DR-5
      - Reset-loop stability. In reset OUT also drives Cos + Cin through S_AZ,
        about 60 pF, and R_AZ (Cos + Cin) adds a pole. An OTA sized for 35 pF
@@ -128,8 +131,11 @@ repeated here.
      - over and under are defined on abs(VOUT - VCM) with under below a
        tenth of over, with a transition table, reset state, cf_sel
        encoding, update edge and the sample that range describes.
-     - Written into the range_fsm description. The block and its testbench
-       are not built yet and stand in signoff/pending.
+     - rtl/range_fsm.sv follows the range_fsm description. The logic bench
+       (logic_bench and logic_reset rows) checks every row of the table and
+       the worked case, and the wrong-edge fault
+       (tests/faults/range_fsm_wrong_edge.patch) is caught by logic_bench in
+       the CI sign-off run. Met.
    * - S-1
      - The noise bench added the noise frozen on Cos and on SENSE as
        independent while S_X opened about 3 ns after S_AZ, within one SENSE
@@ -226,14 +232,21 @@ repeated here.
      - serious
      - Plant the model-moving fault in an undrawn block, where a short row
        sees it.
-     - Not built yet. It waits for the model and stands in signoff/pending.
+     - tests/faults/bias_half_resistor.patch (R1 at half its length) fails
+       the supply row at tt in the CI sign-off run, and records/model_fault.txt
+       (``make model-records``) shows the model's A0, Cin and amplifier noise
+       moving with it. Met.
    * - S-12
      - With Cos in series with the amplifier input, the finite-gain error is
        about twice the simpler form.
      - minor
      - Derive the error for this circuit in the model, and check the Cps
        record against transistor runs at 0 and 20 pF.
-     - Not built yet. It waits for the model and stands in signoff/pending.
+     - The error is derived in model/readout_model.py, with hand cases in
+       tests/test_model.py. A0 and Cin come from the held integrate
+       configuration on the extracted core (model bench, model_agreement
+       row), and records/model_cps.txt sets the model's gain error beside
+       transistor runs at 0 and 20 pF (transfer_cps bench). Met.
    * - S-13
      - A lead set at ff_hot is fewer than five SENSE time constants at
        ss_cold, because the time constant grows faster than the delays.
