@@ -180,4 +180,11 @@ mim-unit:
 
 layout-png: build/core.gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set"; exit 1; }
-	$(PYTHON_EXE) layout/plot_layout.py build/core.gds doc/figures/core_layout.png
+	@mkdir -p records
+	@{ echo "Layout picture"; echo; echo "Command: make layout-png"; \
+	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
+	  echo "Source:  build/core.gds from make layout"; echo; } > records/layout_png.txt
+	@if $(PYTHON_EXE) layout/plot_layout.py build/core.gds doc/figures/core_layout.png >> records/layout_png.txt 2>&1; then \
+	  echo "Result:  doc/figures/core_layout.png written" >> records/layout_png.txt; cat records/layout_png.txt; \
+	else echo "Result:  failed" >> records/layout_png.txt; cat records/layout_png.txt; exit 1; fi

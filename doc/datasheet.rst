@@ -1,0 +1,344 @@
+ButtonCellPressureReadout datasheet
+===================================
+
+ButtonCellPressureReadout is a switched-capacitor capacitance-to-voltage
+readout for SKY130. It reads a bonded MEMS capacitive pressure die (5 pF at
+rest, 1 fF/mTorr) for a wearable respiration and pulse patch. The die Cx and
+an on-chip reference Cref of 5 pF are stepped in opposite directions by VP,
+and the charge difference is integrated on Cf = 5 pF, so the output sampled
+at the end of each integrate phase is
+
+    VOUT = VCM + VP (Cx - Cref) / Cf
+
+which is 0.6 V +- 0.36 V for Cx - Cref of +-2 pF with VP = 0.9 V and
+VCM = 0.6 V. The amplifier offset and its reset level are stored on a 25 pF
+capacitor in series with the amplifier input, so the output needs no offset
+trim. The IP runs from one 1.8 V supply and a 100 kHz clock, and its drawn
+core takes 0.165 mm2.
+
+Every figure below names the run that made it. "CI" is the sign-off run of
+``.ci/run`` on a clean clone of commit 23ad00d (README, Results), in which
+the whole circuit runs with the extracted core (capacitance only) and the
+bias, phase generator and drivers as schematics. "Record" is a file under
+records/ written by a make target, and "model" is the Python model fitted to
+block runs (model/readout_model.py).
+
+Pins
+----
+
+=======  =========  ==========================================================
+Pin      Direction  Function
+=======  =========  ==========================================================
+VDD      supply     1.8 V supply
+VSS      supply     ground
+VCM      input      0.6 V common-mode and virtual-ground reference, from the
+                    system reference
+VREFP    input      0.9 V drive reference VP, from the system reference
+CLK      input      100 kHz clock, high for reset and low for integrate
+EXC      output     drive step to the die, 0 to VREFP
+SENSE    input      sense node, to the die's other plate
+OUT      output     sampled output, valid at the end of the integrate phase
+=======  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+=====================================  =========  =========  =========  ======
+Condition                              Min        Typ        Max        Unit
+=====================================  =========  =========  =========  ======
+Supply VDD                             1.62       1.8        1.98       V
+Temperature                            -20        27         85         C
+Clock frequency, 50 % duty                        100                   kHz
+VCM                                               0.6                   V
+VREFP                                             0.9                   V
+Die capacitance Cx - Cref              -2                    2          pF
+Stray on SENSE, die and board                     10                    pF
+Load on OUT                                       35                    pF
+=====================================  =========  =========  =========  ======
+
+The benches feed VCM and VREFP through 100 ohm with 100 nF, as from a
+decoupled system reference, the clock through 50 ohm with 5 ns edges, and
+EXC into the die through a 2 pF pad and a 1 nH bond wire. The three corners
+are tt (typical process, 1.8 V, 27 C), ss_cold (slow process, 1.62 V, -20 C,
+high resistors and capacitors) and ff_hot (fast process, 1.98 V, 85 C, low
+resistors and capacitors). Each bench centres the die on the corner's own
+Cref, because the MIM capacitors move about 12 % with the cap corner and the
+die does not.
+
+Electrical characteristics
+--------------------------
+
+Typical is tt. Minimum and maximum are taken over the three corners, and
+for the offset over 30 mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 6 22
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Gain error, slope against VP/Cf
+     - nine points over -2 pF to +2 pF
+     - -0.064
+     - -0.047
+     - -0.047
+     - %
+     - CI, transfer, extracted core
+   * - Integral nonlinearity
+     - nine points, least-squares line
+     - 0.006
+     - 0.011
+     - 0.016
+     - mV
+     - CI, transfer, extracted core
+   * - Output offset, abs(mean) + 3 sigma
+     - Cx at Cref, 30 samples
+     - 0.52
+     - 0.83
+     - 1.31
+     - mV
+     - CI, offset, extracted core
+   * - Settling to 0.1 %
+     - full-scale step into 35 pF
+     - 1.47
+     - 1.64
+     - 2.12
+     - us
+     - CI, settling, extracted core
+   * - Input-referred noise per sample
+     - estimate from .noise plus sampled kT/C
+     - 0.92
+     - 1.03
+     - 1.13
+     - fF rms
+     - CI, noise, extracted core
+   * - Droop
+     - full-scale output, 100 us hold, both signs
+     - 0.116
+     - 0.133
+     - 0.133
+     - mV
+     - records/corners.txt, extracted core
+   * - Supply current
+     - mean over a clock period
+     - 224
+     - 364
+     - 635
+     - uA
+     - records/corners.txt, extracted core
+   * - Phase margin
+     - worse of the reset and integrate loops
+     - 70.2
+     - 72.5
+     - 74.6
+     - deg
+     - CI, stability, extracted core
+   * - Start-up time
+     - VDD ramps of 1 us and 100 us
+     -
+     - 1.1 and 6.2
+     - 8.8
+     - us
+     - CI, startup, bias schematic with the core as load
+   * - Gain error change with stray
+     - die stray from 0 to 20 pF, tt
+     -
+     - -0.027
+     -
+     - %
+     - records/model_cps.txt, transistor runs; the model gives -0.029
+   * - Output drift
+     - -20 C to 85 C against 27 C, tt, 1.8 V
+     -
+     -
+     - 0.17
+     - mV
+     - records/model_drift.txt, model
+   * - Model agreement with the circuit
+     - five points over -2 pF to +2 pF, tt
+     -
+     - 0.060
+     -
+     - mV
+     - CI, model bench, extracted core
+
+The noise is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. It adds the noise frozen on Cos when
+S_AZ opens, the noise frozen on SENSE when S_X opens and the amplifier's
+noise at OUT in the integrate phase, each from .noise of a held
+configuration. It misses the specification's 1 fF at tt and ff_hot after
+three recorded attempts (design notes, "Noise above its budget").
+
+The droop is set at ff_hot by junction leakage on N and SENSE and at the
+other corners by the references' recovery from the integrate edge. The
+supply current is specified at tt only, and the fast corner at 1.98 V draws
+more.
+
+Phase timing
+------------
+
+CLK high is the reset phase and CLK low the integrate phase. The phase
+generator derives every switch phase from CLK. The figures below are from
+its block bench on the schematic (records/blocks.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12 14
+
+   * - Interval
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - P1E falls ahead of P1, so S_AZ opens before S_X
+     - 92.6
+     - 135.0
+     - 71.3
+     - ns
+   * - the same lead in SENSE time constants
+     - 9.7
+     - 6.4
+     - 9.0
+     -
+   * - non-overlap from P1 falling to P2 rising
+     - 11.1
+     - 16.4
+     - 8.7
+     - ns
+   * - non-overlap from P2 falling to P1 rising
+     - 65.0
+     - 83.9
+     - 56.8
+     - ns
+   * - DRV falls after P2 rises (start of the drive step)
+     - 37.0
+     - 46.4
+     - 32.9
+     - ns
+
+A hold is the integrate phase with CLK held low. OUT is valid from the
+settling time after CLK falls until CLK rises, and the state of range_fsm
+changes on that rising edge.
+
+Model
+-----
+
+The model gives VOUT = VCM + [VP (Cx - Cref) + q_inj + i_leak t_int] /
+[Cf (1 + e)] with the finite-gain error of this circuit,
+
+    e = [(Cx + Cref + Cps + Cf)(1 + Cin/Cos) + Cin] / (A0 Cf)
+
+which is equation (4) of "A high-performance microflowmeter with built-in
+self test" (section "Accuracy and resolution") rewritten for Cos in series
+with the amplifier input. ``benches/model.py`` fits its parameters at the
+corner from block runs on the extracted core and compares the model with the
+whole circuit at five points. At tt in the CI run the large-signal gain
+A0 is 84.4 dB above VCM and 82.9 dB below, Cin is 4.55 pF and
+3.63 pF, and the injected charge q_inj is 2.96 fC. The parameters are
+named in the design notes ("Model parameters").
+
+Typical curves
+--------------
+
+Transfer and INL at tt, from the CI run (extracted core):
+
+.. image:: figures/transfer.png
+
+Settling of a +2 pF and a -2 pF step into 35 pF at tt, from the CI run
+(extracted core):
+
+.. image:: figures/settling.png
+
+Noise per sample at the three corners, from the CI run (extracted core,
+estimate):
+
+.. image:: figures/noise.png
+
+INL of the model over 1000 points at tt (records/model_linearity.txt,
+model):
+
+.. image:: figures/model_inl.png
+
+Gain error against the die's stray at tt, the model beside the transistor
+runs at 0 and 20 pF (records/model_cps.txt):
+
+.. image:: figures/model_cps.png
+
+Output drift over temperature at tt and 1.8 V (records/model_drift.txt,
+model with parameters simulated at each temperature):
+
+.. image:: figures/model_drift.png
+
+The drawn core (layout/core.tcl, ``make layout-png``):
+
+.. image:: figures/core_layout.png
+
+Application notes
+-----------------
+
+Reference decoupling
+~~~~~~~~~~~~~~~~~~~~
+
+In the integrate phase OUT follows VCM with a gain of C_SENSE/Cf, about
+5.5, and follows VREFP with a gain of about one through Cref/Cf, so both
+references must stay quiet to a few microvolts while OUT is sampled. The
+benches decouple each with 100 nF behind 100 ohm, whose recovery from the
+clock edges (a 10 us time constant) is part of the figures above. After
+power-up the charge drawn from VCM takes about four clock periods to
+recover, so discard the first four samples.
+
+Stray capacitance
+~~~~~~~~~~~~~~~~~
+
+Stray capacitance on SENSE raises the finite-gain error by about 0.0014 %
+per pF (records/model_cps.txt). The gain figures above assume 10 pF. Keep
+the bond pad and the trace to SENSE small, and shield SENSE with VCM or
+ground rather than with a switching net, because charge coupled into SENSE
+reads as signal.
+
+Clock
+~~~~~
+
+Drive CLK at 100 kHz with a 50 % duty cycle, the only clock the benches
+run. The settling figure leaves more than half of the 5 us integrate phase
+in hand. Sample OUT at the end of the low phase, shortly before CLK rises.
+An integrate phase held longer is a hold, whose droop is given above.
+
+Autoranging
+~~~~~~~~~~~
+
+range_fsm (doc/range_fsm.rst) selects the feedback capacitor of a later bank
+of 5, 50 and 150 pF from two comparators on OUT. It resets to 150 pF and
+changes range on the rising edge of CLK. Its testbench and reset test pass
+with no failure and no unknown output, and the stock OpenROAD flow for
+sky130hd routes it with no violations, a worst setup slack of
+1995.6 ns and a worst hold slack of 0.316 ns at the slow and fast
+corners with a 5 % derate (CI, flow bench). The comparators and the bank
+are not part of this IP yet.
+
+What was not verified
+---------------------
+
+- The noise row is not met (1 fF), and the noise figures are estimates.
+- The core is extracted with capacitance only. Magic's rules count metal4
+  over metal3 under each MIM top plate, so the simulated Cref, Cf, Cos and
+  Cc are about 4.7 % above what the top plates give (design notes, "MIM
+  units extracted five percent large").
+- The bias cell, phase generator, drivers and top-level wiring are not
+  drawn. They run as schematics with estimated wire loads.
+- Mismatch is sampled for the offset alone. The other rows run the nominal
+  devices at the three corners, and the crossings of the corners only for
+  the block benches, startup and stability (records/crossings.txt).
+- The droop rests on the kit's junction models, in which a p+ balance device
+  on N cancels the excess n+ leakage of the auto-zero switch. Silicon with
+  another ratio of n+ to p+ leakage can droop more at 85 C.
+- P1E and P1EB couple about 1 fF each to N and OUT in the extracted core,
+  above the 0.3 fF aimed at. The two nearly cancel and the offset row holds.
+- range_fsm is timed with the flow's nominal parasitics at the slow and fast
+  Liberty corners. The Cf bank and its comparators are not built.
+- The model's drift record covers the typical process only.

@@ -38,44 +38,52 @@ changes from the published 3 um design are in the port note
 ## Results
 
 Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
-commit f668b5e with an empty HOME, on 2026-12-25. The whole-circuit rows run
+commit 23ad00d with an empty HOME, on 2026-12-25. The whole-circuit rows run
 on the extracted core (capacitance only) with the bias, phase generator and
 drivers as schematics. signoff words such a row "met on the schematic",
 because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
 samples. Noise is an estimate from .noise of three held configurations plus
 sampled kT/C, because ngspice has no periodic noise analysis and its devices
-are silent in transient.
+are silent in transient. The datasheet (doc/datasheet.rst) adds the corners
+that the rows leave out and the model's records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.046 % | | | met |
-| function, gain error | -1 % to 1 % | -0.046 % | -0.049 % | -0.069 % | met |
-| offset | -2 mV to 2 mV | 0.85 mV | 0.55 mV | 1.35 mV | met |
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.047 % | | | met |
+| function, gain error | -1 % to 1 % | -0.047 % | -0.049 % | -0.064 % | met |
+| offset | -2 mV to 2 mV | 0.83 mV | 0.52 mV | 1.31 mV | met |
 | offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
-| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.010 mV | 0.008 mV | 0.046 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.63 us | 2.12 us | 1.47 us | met |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.011 mV | 0.006 mV | 0.016 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.64 us | 2.12 us | 1.47 us | met |
 | noise, input-referred per sample (estimate) | at most 1 fF | 1.03 fF | 0.92 fF | 1.13 fF | not met after three attempts, on signoff/pending |
 | noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
-| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.095 mV | met |
+| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.116 mV | met |
 | supply_current, mean VDD current | at most 400 uA | 364 uA | | | met |
-| stability, worse of the reset and integrate loops | at least 60 deg | 72.5 deg | 70.3 deg | 74.6 deg | met |
-| startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.5 and 8.8 us | 1.4 and 7.3 us | met |
-| model_agreement | at most 1 mV | | | | not measured, the model is not built yet |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | | | | not measured, range_fsm is not built yet |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 ns | | | | not measured, range_fsm and its flow are not built yet |
+| stability, worse of the reset and integrate loops | at least 60 deg | 72.5 deg | 70.2 deg | 74.6 deg | met |
+| startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.4 and 8.8 us | 1.4 and 7.3 us | met |
+| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.060 mV | | | met |
+| logic_bench, failed checks of the range_fsm testbench | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_routing, violations after detailed routing | 0 | 0 | | | met |
+| flow_setup, worst setup slack at slow and fast with 5 % derate | at least 0 ns | 1995.6 ns | | | met |
+| flow_hold, worst hold slack at slow and fast with 5 % derate | at least 0 ns | 0.316 ns | | | met |
+
+The logic and flow rows have no analog corner. They are printed under tt.
 
 The drawn core has its own configuration, signoff/core.toml, which ended in
 SIGNOFF PASS in the same run: zero DRC errors in Magic's full rules and in
 the kit's KLayout deck, an LVS match, capacitance extraction, and the
 settling of the core alone with phases through real edges (core_settling,
-at most 2.5 us) at 1.67 us at tt, 1.51 us at ss_cold and 1.83 us at ff_hot
+at most 2.5 us) at 1.67 us at tt, 1.51 us at ss_cold and 1.82 us at ff_hot
 on the extracted core.
 
-The planted faults caught in that run are the disconnected bias start-up
-branch (startup row) and a Cf/Cref interleave slip in the layout script
-(LVS). Rows not met, and every part of the specification not built yet, are
-listed in signoff/pending, which CI prints. Among them, the coupling from
-P1E and P1EB to N and OUT in the extracted core is over the 0.3 fF aimed at
+The four planted faults were caught in that run: the disconnected bias
+start-up branch (startup row), the bias resistor at half its length (supply
+row, with the model's parameters moving as records/model_fault.txt shows),
+the range_fsm register clocked on the wrong edge (logic_bench row), and a
+Cf/Cref interleave slip in the layout script (LVS). Rows not met are listed
+in signoff/pending, which CI prints. Among them, the coupling from P1E and
+P1EB to N and OUT in the extracted core is over the 0.3 fF aimed at
 (records/coupling.txt), although the two phases nearly cancel and the offset
 row holds.
 
@@ -111,11 +119,16 @@ transfer table (dC, VOUT, the least-squares line and the INL), type
 It builds the netlists, draws and extracts the core, and runs the transfer
 bench on the extracted core through `signoff sim`, which takes about seven
 minutes. To run the unit tests of the
-measurement scripts (a few seconds), type
+measurement scripts and the model (a few seconds), type
 
     make test
 
-CI (`.ci/run`, about 21 minutes on eight cores) installs the Python
+`make model` fits the model at tt and holds it against the whole circuit
+(about three minutes), `make logic` runs the range_fsm testbench and reset
+test (a second), and `make flow` takes range_fsm through the OpenROAD flow
+(about a minute and a half).
+
+CI (`.ci/run`, about 20 minutes on eight cores) checks that every tool it uses is installed, installs the Python
 packages, builds the netlists, draws and extracts the core, runs `make test`,
 runs `signoff run` whole on every configuration in signoff/ and prints
 signoff/pending. A configuration is signed off only when the last line of
@@ -161,26 +174,29 @@ Cos is a 5 x 5 array, and Cf and Cref are interleaved in one 8 x 5 array
 with a common centroid inside a ring of 30 dummy units. The switches stand
 in one column, with each phase beside its bar between VSS shields. The core
 is 305.8 um by 539.3 um (0.165 mm2). That is more than the 0.1 mm2 estimated for it, because the arrays, the switch column and the OTA stand apart with room between them and have not been compacted. The picture is drawn from build/core.gds by `make
-layout-png`.
+layout-png` (records/layout_png.txt).
 
 ![Drawn core](doc/figures/core_layout.png)
 
 ## Curves
 
-Both plots are from the extracted core, from the transfer and settling run
-folders at tt of the CI sign-off run named in the results, drawn by `make
-plots` (records/plots.txt).
+The three plots are from the extracted core, from the transfer, settling and
+noise run folders of the CI sign-off run named in the results, drawn by `make
+plots` (records/plots.txt). The datasheet adds the model's curves.
 
 ![Transfer at tt: VOUT against Cx - Cref, and the INL from the least-squares line](doc/figures/transfer.png)
 
 ![Settling at tt: VOUT in the integrate phase for +2 pF and -2 pF into 35 pF](doc/figures/settling.png)
 
+![Noise per sample at the three corners, an estimate, against the 1 fF limit](doc/figures/noise.png)
+
 ## Records
 
 Figures that CI does not make come from make targets that write a record
 under records/, naming the command, the date and the commit, failures too.
-The bench records run on the schematic netlists, and the coupling and MIM
-unit records on the layout.
+The block, crossing, case, noise-budget and offset-split records run on the
+schematic netlists, the corner and model records on the extracted core, and
+the coupling and MIM unit records on the layout.
 
 | Target | Record | What it holds |
 |---|---|---|
@@ -191,7 +207,9 @@ unit records on the layout.
 | make offset-split | records/offset_split.txt | the nominal offset with each switch group made charge-free in turn |
 | make coupling | records/coupling.txt | the coupling from each phase net to N, SENSE and OUT in the extracted core |
 | make mim-unit | records/mim_unit.txt | one MIM unit of each size extracted alone |
-| make plots | records/plots.txt | where the two plots above came from |
+| make corners | records/corners.txt | droop and supply current at the three corners, where the rows judge one |
+| make model-records | records/model_linearity.txt, records/model_cps.txt, records/model_drift.txt, records/model_fault.txt | the model's 1000-point linearity, its gain error against the stray on SENSE beside transistor runs at 0 and 20 pF, its drift over -20 C to 85 C from parameters simulated at each temperature, and its parameters with the bias fault |
+| make plots | records/plots.txt | where the transfer, settling and noise plots came from |
 
 At the four crossings every block works, and the startup and stability
 benches hold their rows. The reset-loop margin of the OTA block bench, whose
@@ -206,12 +224,14 @@ serves is met with a wide margin.
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, including
 the package installation, the netlist build, the layout and its extraction,
 the unit tests and `signoff run` of both configurations with every corner,
-30 mismatch samples per corner and both planted faults) took 20 min 36 s of
-wall time and 143 min of CPU time on this 8-core machine on 2026-12-25.
+30 mismatch samples per corner, the model, the logic bench, the OpenROAD
+flow and the four planted faults) took 19 min 49 s of wall time and 140 min
+of CPU time on this 8-core machine on 2026-12-25.
 
 One whole-circuit clock period (10 us) with the extracted core takes about
-12 s of CPU time in ngspice 45 on one thread: the offset bench at tt, five
-periods with its operating point, took 64 s alone.
+12 s of CPU time in ngspice 45 on one thread. The model bench runs its
+eleven simulations three at a time in about three minutes, and the flow
+takes about a minute and a half on two cores.
 
 ## Documents
 
