@@ -240,7 +240,10 @@ corner from block runs on the extracted core and compares the model with the
 whole circuit at five points. At tt in the CI run the large-signal gain
 A0 is 84.4 dB above VCM and 82.9 dB below, Cin is 4.55 pF and
 3.63 pF, and the injected charge q_inj is 2.96 fC. The parameters are
-named in the design notes ("Model parameters").
+named in the design notes ("Model parameters"). The circuit's gain
+error is 0.007 % to 0.009 % more negative than the model's at both strays
+of the transistor runs (records/model_cps.txt). The model has no voltage coefficient of the MIM
+capacitors and no signal-dependent switch charge, which may account for it.
 
 Typical curves
 --------------
