@@ -226,7 +226,9 @@ the package installation, the netlist build, the layout and its extraction,
 the unit tests and `signoff run` of both configurations with every corner,
 30 mismatch samples per corner, the model, the logic bench, the OpenROAD
 flow and the four planted faults) took 19 min 49 s of wall time and 140 min
-of CPU time on this 8-core machine on 2026-12-25.
+of CPU time on this 8-core machine on 2026-12-25. A second run on a clean
+clone of commit e31ca1d, which changed only the datasheet, gave the same
+figures in 18 min 8 s of wall time and 126 min of CPU time.
 
 One whole-circuit clock period (10 us) with the extracted core takes about
 12 s of CPU time in ngspice 45 on one thread. The model bench runs its
