@@ -9,7 +9,7 @@ CELLS := bias ota tgate tgate_lvt driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test transfer logic flow model model-records corners blocks cases crossings noise-budget offset-split plots clean
+.PHONY: all netlists test transfer logic flow model model-records corners blocks cases crossings noise-budget offset-split droop-record plots clean
 
 all: netlists
 
@@ -96,7 +96,8 @@ crossings: netlists
 	  --command "make crossings" --work build/crossings \
 	  $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CROSSINGS),benches/crossings.toml:$(bench):$(corner))) \
 	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:startup:$(corner):$(RAMPS)) \
-	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:stability:$(corner))
+	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:stability:$(corner)) \
+	  $(foreach corner,$(CROSSINGS),benches/crossings_circuit.toml:noise:$(corner))
 
 # Noise by contributor in the three held configurations of the noise bench
 noise-budget: netlists
@@ -104,11 +105,28 @@ noise-budget: netlists
 	  --command "make noise-budget" --work build/noise_budget --attach noise_budget.txt \
 	  $(foreach corner,$(CORNERS),benches/noise_budget.toml:noise_budget:$(corner))
 
+# Transient check of the noise estimate: seeded channel noise of the OTA first
+# stage in the whole circuit at tt, on the schematic
+.PHONY: noise-check
+noise-check: netlists
+	@$(RECORD) --record records/noise_check.txt --title "Transient noise check" \
+	  --command "make noise-check" --work build/noise_check --attach noise_check.txt \
+	  benches/noise_check.toml:noise_check:tt
+
 # Nominal offset with each switch group made charge-free in turn
 offset-split: netlists
 	@$(RECORD) --record records/offset_split.txt --title "Offset split by switch" \
 	  --command "make offset-split" --work build/offset_split \
 	  $(foreach corner,$(CORNERS),benches/cases.toml:offset_split:$(corner))
+
+# Droop hold on the extracted core split into reference recovery and the rest,
+# the junction currents on N and SENSE, and the n+ and p+ leakage on N each
+# scaled by 2 and by 0.5
+droop-record: netlists build/core_as_built.spice
+	@$(RECORD) --record records/droop.txt --title "Droop split by cause" \
+	  --command "make droop-record" --work build/droop_record \
+	  $(foreach corner,tt ff_hot,benches/droop_record.toml:droop_split:$(corner)) \
+	  benches/droop_record.toml:droop_leakage:ff_hot
 
 # README and datasheet plots from the folders of the last whole sign-off run, with a record
 # of where they came from
@@ -143,19 +161,27 @@ build/core.gds: layout/core.tcl $(OTA_LAYOUT) | build
 	@! grep -n 'Error' build/core.magic.log || { echo "magic reported an error, see build/core.magic.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no GDS written by layout/core.tcl"; exit 1; }
 
-# Extracted wiring of Cref and Cf, which the whole-circuit decks add to the
-# die's Cref and to the gain's Cf
-build/core_as_built.spice: build/core.gds build/core.spice layout/as_built.py
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/as_built.py build/extracted/core.spice $@
+# The extracted core without Magic's count between MIM plates, which the sign-off
+# simulates, and the wiring of Cref and Cf that is left, which the whole-circuit
+# decks add to the die's Cref and to the gain's Cf
+MIM_UNITS := $(foreach unit,11_03 22_21 22_2,build/mim_unit/unit_$(unit).spice)
+build/core_as_built.spice: build/core.gds build/core.spice layout/as_built.py $(MIM_UNITS)
+	signoff extract -D extracted= signoff/core.toml core
+	$(PYTHON) layout/as_built.py build/extracted/core.spice build/mim_unit build/core_extracted.spice $@
+
+$(MIM_UNITS) &: layout/mim_unit.tcl
+	@mkdir -p build/mim_unit
+	@cd build/mim_unit && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mim_unit.tcl < /dev/null > magic.log 2>&1 \
+	  || { echo "magic failed on layout/mim_unit.tcl, see build/mim_unit/magic.log"; exit 1; }
+	@for unit in $(MIM_UNITS); do test -s $$unit || { echo "no netlist $$unit"; exit 1; }; done
 
 coupling: build/core.gds build/core.spice
 	@mkdir -p records
 	@{ echo "Phase-line coupling in the extracted core"; echo; echo "Command: make coupling"; \
 	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
-	  echo "Netlist: build/extracted/core.spice from signoff extract signoff/core.toml core"; echo; } > records/coupling.txt
-	@signoff extract signoff/core.toml core >> records/coupling.txt 2>&1 \
+	  echo "Netlist: build/extracted/core.spice from signoff extract -D extracted= signoff/core.toml core"; echo; } > records/coupling.txt
+	@signoff extract -D extracted= signoff/core.toml core >> records/coupling.txt 2>&1 \
 	  || { echo "Result:  extraction failed"; } >> records/coupling.txt
 	@if $(PYTHON) layout/coupling.py build/extracted/core.spice >> records/coupling.txt 2>&1; then \
 	  echo "Result:  every coupling under 0.3 fF" >> records/coupling.txt; cat records/coupling.txt; \

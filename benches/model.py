@@ -105,6 +105,10 @@ Rdc_sense sense sense_dc 1e9
 Sdc_sense sense_dc vcm open 0 dcpath
 Rdc_n xcore.n n_dc 1e9
 Sdc_n n_dc out open 0 dcpath
+Rdc_zr {zr} zr_dc 1e3
+Sdc_zr zr_dc {z} open 0 dcpath
+Rdc_lr {lr} lr_dc 1e3
+Sdc_lr lr_dc out open 0 dcpath
 .model dcpath sw vt=0.5 vh=0 ron=1 roff=1e20
 
 * test charge into the sense node
@@ -239,6 +243,22 @@ def as_built(netlist):
     return values
 
 
+def reset_nodes(netlist):
+    """The reset Miller bank and reset load, which float in integrate.
+
+    The held decks tie them to the nodes they join in reset for the
+    operating point only, through 1 kohm, because ngspice needs gmin stepping
+    for the operating point with the tight tolerances of these decks
+    otherwise.
+    """
+    text = Path(netlist).read_text().lower()
+    if re.search(r"\bxota_zr\b", text):
+        return {"z": "xcore.xota_z", "zr": "xcore.xota_zr", "lr": "xcore.xota_lr"}
+    if re.search(r"^\s*\.subckt\s+ota\b", text, re.M):
+        return {"z": "xcore.xota.z", "zr": "xcore.xota.zr", "lr": "xcore.xota.lr"}
+    raise BenchError("no reset Miller bank found in the netlist")
+
+
 def run_deck(work, name, text):
     deck = work / f"{name}.sp"
     deck.write_text(text)
@@ -301,7 +321,8 @@ def main():
     # block runs and whole-circuit points, all independent
     jobs = {}
     for step in TEST_CHARGE_V:
-        jobs[f"held_{'pos' if step < 0 else 'neg'}"] = HELD.format(step=step, **context)
+        jobs[f"held_{'pos' if step < 0 else 'neg'}"] = HELD.format(step=step, **reset_nodes(netlist),
+                                                                   **context)
     jobs["noise"] = noise_deck(context)
     jobs["charge"] = whole_deck(context, "injected charge, Cx at Cref", 0.0, ONE_TRANSITION,
                                 f"{SAMPLE_S:.6g}")

@@ -1,4 +1,4 @@
-Readout input-referred noise per sample, an estimate from .noise
+Readout noise voltages of the three held configurations
 .include benches/sensor.spice
 .param dc_f=2e-12
 .param cap_unit = {sw_cap_mim_ca*(11.03 + sw_cap_mim_dw*1e6)*(11.03 + sw_cap_mim_dw*1e6)}
@@ -39,20 +39,11 @@ Cload out 0 35p
 Rdc_sense sense vcm 1e9
 Rdc_n xcore.n out 1e9
 
-* capacitance that holds the sense charge in integrate, in pF, read back:
-* die, Cref, Cf, 10 pF stray and about 1 pF of switch and wire
-Vc_sense c_sense 0 {(cref_corner + dc_f + cref_corner + cf_corner + 11p)*1e12}
-Rc_sense c_sense 0 1meg
-Vc_f c_f 0 {cf_corner*1e12}
-Rc_f c_f 0 1meg
-
 .options sparse gmin=1e-15
 .control
 set num_threads=1
 
 * reset, every switch on: noise across Cos when S_AZ opens
-* The three samples add as independent because P1 opens S_X at least five
-* SENSE time constants after P1E opens S_AZ, as the phasegen bench shows.
 op
 let op_error_mv = (v(out) - v(vcm))*1000
 print op_error_mv
@@ -60,10 +51,6 @@ if abs(op_error_mv) > 20
   echo "noise: OUT sits more than 20 mV from VCM in reset, no figure"
   quit 1
 end
-let c_sense_f = v(c_sense)*1e-12
-let c_f_f = v(c_f)*1e-12
-set c_sense_val = "$&c_sense_f"
-set c_f_val = "$&c_f_f"
 noise v(xcore.n, sense) vcm_ref dec 20 1k 1g
 let v_cos = onoise_total
 set v_cos_val = "$&v_cos"
@@ -90,18 +77,9 @@ end
 noise v(out) vcm_ref dec 20 1k 1g
 let v_out = onoise_total
 
-let c_sense = $c_sense_val
-let c_f = $c_f_val
-let v_cos = $v_cos_val
-let v_sense = $v_sense_val
-let q_sense = sqrt(v_cos^2 + v_sense^2)*c_sense
-let q_out = v_out*c_f
-let noise_ff = sqrt(q_sense^2 + q_out^2)/0.9*1e15
-let cos_uv = v_cos*1e6
-let sense_uv = v_sense*1e6
+let cos_uv = $v_cos_val*1e6
+let sense_uv = $v_sense_val*1e6
 let out_uv = v_out*1e6
 print cos_uv sense_uv out_uv
-echo "noise: an estimate from .noise of three held configurations plus sampled kT/C"
-print noise_ff
 .endc
 .end

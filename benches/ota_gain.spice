@@ -6,8 +6,12 @@ OTA gain, bandwidth and reset-loop phase margin
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 XB vddb 0 vbp vbn bias
-XO vdd 0 inp inn out vbp vbn ota
+XO vdd 0 inp inn out vbp vbn p1 p1b ota
 VCM inp 0 {0.6 + 0}
+
+* hold P1, so that the reset Miller bank and load are in
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
 CL out 0 35p
 RAZ out n 250
 COS n 0 25p

@@ -29,9 +29,12 @@ Xrefd vdrv vrefp 0 drv refd driver
 Cexc exc vcm 5p
 Crefd refd vcm 5p
 
-* hold an S_X gate on at VCM and draw 10 uA through it
+* hold the S_X pair on at VCM and draw 10 uA through it
+* The pair is written out with the tgate cell's sizes, because the readout
+* configuration supplies tgate only inside the core. Keep the two equal.
 Vsx_dd sx_dd 0 {vdd}
-Xsx vcm sx_b sx_dd 0 sx_dd 0 tgate
+XMsxn vcm sx_dd sx_b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+XMsxp sx_b 0 vcm sx_dd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 Isx sx_b 0 10u
 
 * sense capacitance: die at Cref + 2 pF, Cref, Cf, 10 pF stray and 1 pF
@@ -87,7 +90,8 @@ meas tran sx_a_v find v(vcm) at=22.9u
 meas tran sx_b_v find v(sx_b) at=22.9u
 
 * order the P1 and P1E edges
-* The gaps use the P1 or P1E edge nearest to P2, and the DRV delay the later one.
+* The gaps use the P1 or P1E edge nearest to P2. DRV's rise is timed from the
+* later of the P1 and P1E rises, when both S_X and S_AZ have closed.
 let p1_low = p1_f
 if p1e_f gt p1_f
   let p1_low = p1e_f

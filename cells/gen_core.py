@@ -71,9 +71,10 @@ def mim(sheet, name, x, y, side, top, bottom, note=None):
                 {"c0": top, "c1": bottom}, note)
 
 
-def switch(sheet, name, x, y, cell, a, b, ck, ckb, note=None):
+def switch(sheet, name, x, y, cell, a, b, ck, ckb, note=None, body=None):
+    nwell, pwell = (body, body) if body else ("VDD", "VSS")
     sheet.place(f"{cell}.sym", x, y, f"name={name}",
-                {"A": a, "B": b, "CK": ck, "CKB": ckb, "VDD": "VDD", "VSS": "VSS"}, note)
+                {"A": a, "B": b, "CK": ck, "CKB": ckb, "VDD": nwell, "VSS": pwell}, note)
 
 
 def main():
@@ -83,7 +84,7 @@ def main():
     # amplifier
     sheet.place("ota.sym", 0, -400, "name=xota",
                 {"VDD": "VDD", "VSS": "VSS", "INP": "VCM", "INN": "N", "OUT": "OUT",
-                 "VBP": "VBP", "VBN": "VBN"},
+                 "VBP": "VBP", "VBN": "VBN", "P1": "P1", "P1B": "P1B"},
                 "offset stored on Cos in series with INN")
 
     # switches
@@ -95,20 +96,14 @@ def main():
            "S_FB, LVT for 0.15 V to 1.15 V")
     for index, leg in enumerate("abcd"):
         switch(sheet, f"xaz1{leg}", 1100 + 200 * index, -400, "tgate", "N", "AZM", "P1E", "P1EB",
-               "S_AZ inner leg, 4 in parallel for the reset-loop pole" if index == 0 else None)
+               "S_AZ inner leg, 4 in parallel for the reset-loop pole. Bodies on VCM, where "
+               "N and AZM sit, so that its junctions on N are unbiased and leak almost nothing"
+               if index == 0 else None,
+               body="VCM")
         switch(sheet, f"xaz2{leg}", 1100 + 200 * index, -250, "tgate", "AZM", "OUT", "P1E", "P1EB",
                "S_AZ outer leg" if index == 0 else None)
     switch(sheet, "xazs", 1100, -100, "tgate", "AZM", "VCM", "P1EB", "P1E",
            "T-switch shunt, holds AZM at VCM so N sees no leakage")
-
-    # p+ leakage balance on N, a PMOS held off with both diffusions on N
-    attrs = ("name=MBAL L=0.15 W=9 nf=1 mult=1 "
-             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
-             "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" "
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X")
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1900, -100, attrs,
-                {"D": "N", "G": "VDD", "S": "N", "B": "VDD"},
-                "W=9 cancels at 85 C the n+ junction leakage of S_AZ on N beyond its p+")
 
     # offset-storage capacitor, top plate on N
     for index in range(N_COS):

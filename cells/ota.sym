@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
+L 4 60 -80 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -80 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
 L 4 -80 -60 -60 -60 {}
 T {VDD} -55 -66 0 0 0.2 0.2 {}
@@ -32,5 +32,11 @@ T {VBP} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=VBN dir=in}
 L 4 -80 60 -60 60 {}
 T {VBN} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=P1 dir=in}
+L 4 -80 80 -60 80 {}
+T {P1} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=P1B dir=in}
+L 4 -80 100 -60 100 {}
+T {P1B} -55 94 0 0 0.2 0.2 {}
 T {@symname} -55 -105 0 0 0.3 0.3 {}
-T {@name} -55 85 0 0 0.2 0.2 {}
+T {@name} -55 125 0 0 0.2 0.2 {}

@@ -179,12 +179,111 @@ configuration:
      - 33.4
      - 0.1
 
-The row stays in signoff/pending after the third attempt. The figures of
-the CI run are in the README. What is left at ff_hot is the amplifier's own
-noise sampled on Cos (pair and mirror, about kT/Cc times five) and the bias
-noise through the tail. Meeting 1.0 fF there needs either more first-stage
-current than the 400 uA supply row leaves, or a first stage whose balance
-does not depend on the mirror's VGS (a cascoded or folded first stage).
+The row stayed in signoff/pending after the third attempt. Those three
+attempts were judged with the old weights, which read about a fifth low
+(next entry), so their figures are not comparable with the ones below.
+
+Attempt 4 was sized from the budget of the charge-balance estimate. On the
+first-cut core at ff_hot the N charge frozen when S_AZ opens carried 1.04 fC
+of the 1.21 fC in all, and two things set it. The pair's 5.8 pF of gate
+capacitance rode on the N island, and the unity-gain reset loop integrated
+the amplifier's noise on only the 30 pF of Cc and the 35 pF load. Three
+changes went in together, each tried alone first on copies of the noise
+deck:
+
+- The input pair is W = 200, L = 1 (Cin 0.3 to 0.5 pF against 3 to 4 pF).
+  On its own this took ff_hot from 1.35 to 1.05 fF. Its flicker is counted
+  in full from 1 kHz. The DC gain falls by about 6 dB (records/blocks.txt),
+  and the gain error at tt moves from -0.047 % to about -0.07 %.
+- A reset Miller bank CR of 30 pF (30 MIM units from Z to OUT through the
+  transmission gate S_CR) is switched in with P1, so it is in while S_AZ
+  opens and out by the time integrate starts. Its switch sits on Z, so its
+  charge lands on the second stage only. The integrate loop keeps the 30 pF
+  of Cc, and settling at ss_cold improved to 1.94 us because of the smaller
+  Cin.
+- A reset load of about 65 pF on OUT (an LVT PMOS gate, inverted from OUT
+  to VDD at every corner, through four transmission gates on P1) halves the
+  second stage's and the nulling resistor's noise that passes the reset loop
+  past its unity-gain frequency.
+
+Budget of attempt 4 at ff_hot, schematic, from ``signoff sim
+signoff/readout.toml noise --corner ff_hot --schematic`` on a copy of the
+design, in fC at the output referred through Cf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - N charge at S_AZ open
+     - SENSE charge at S_X open
+     - OUT in integrate times Cf
+   * - S_X
+     - 0.21
+     - 0.32
+     - 0
+   * - Mirror M3 and M4
+     - 0.33
+     - 0.15
+     - 0.22
+   * - Input pair M1 and M2
+     - 0.33
+     - 0.09
+     - 0.21
+   * - S_AZ
+     - 0.24
+     - 0
+     - 0
+   * - Nulling resistor RZ and second stage M5
+     - 0.27
+     - 0
+     - 0.11
+   * - Bias cell
+     - 0.10
+     - 0.06
+     - 0.09
+   * - Total
+     - 0.65
+     - 0.38
+     - 0.34
+
+The schematic gave 0.85 fF at tt, 0.79 fF at ss_cold and 0.92 fF at ff_hot,
+and 0.97 fF at the crossing of fast devices with high passives at 85 C
+(ff_hot_rc_high), where the larger sense capacitance raises the kT/C of
+SENSE. What is left is close to a floor: the S_X term is the kT/C of
+SENSE itself, and the reset terms scale with 1/Cc of the reset loop, whose
+area is already 60 pF of MIM.
+
+Noise estimate a fifth low
+--------------------------
+
+The noise bench referred the voltage frozen across Cos and the voltage
+frozen on SENSE to the input with the sense capacitance alone. The charge
+balance of integrate gives more: Cos sits in series with the amplifier
+input, so the charge on the N island reaches the output with
+C_SENSE/Cos + Cin/(Cos + Cin), where C_SENSE is every capacitance on SENSE
+including Cos (design review, finding S-14). A voltage on N alone is also
+the wrong quantity, because the weight depends on where the noise enters.
+A current across the channel of the pair device on N leaves the tail still,
+so the gate capacitance of the pair (5.8 pF at W = 800, L = 2.5) is charged
+with N and joins the frozen charge. A voltage in series with the same gate
+does not charge it.
+
+The bench (benches/noise.py) now runs each held configuration through
+.noise with the frozen quantity itself as the output: a linear source that
+sums every capacitance on the N island times the voltage across it, with
+the pair's gate capacitances from the operating point, and the same for
+the SENSE island. The N charge is weighted with C_SENSE/Cos - Cos/(Cos +
+Cin), where Cos + Cin is measured on N with S_AZ open, the SENSE charge with
+1, and OUT in integrate with Cf. Every term is taken with the die at Cref +
+2 pF, where the sense capacitance and so every weight is largest, and the
+table by contributor is printed with each run. On the first-cut core at tt
+the schematic gave 1.14 fF against the 1.02 fF of the old weights, and 1.35 fF
+at ff_hot. The bench's 1 Gohm DC paths stand for junction leakage and are
+written noiseless. No credit is taken for correlated double sampling: every
+integral starts at 1 kHz.
+
+The row is stated on the schematic, so the bench runs the schematic core
+and prints the extracted core's figure beside it (noise_extracted_ff).
 
 Input pair short of gm at 70 uA
 -------------------------------
@@ -255,16 +354,26 @@ of the kit's generator gains 11.4 fF this way and one 1 pF unit 43.9 fF,
 which accounts for nearly all of each array's wiring. The rest is real
 wiring and fringe to the neighbours.
 
-The extraction is signed off as Magic gives it. The whole-circuit decks take
-Cref and Cf as built: ``make build/core_as_built.spice`` sums the extracted
-capacitance between SENSE and REFD and between SENSE and P
-(layout/as_built.py), and the fixture adds it to the die's Cref and to the
-Cf of the ideal gain, because the system calibrates the absolute Cref. On
-the schematic the decks set both to zero. The simulated Cf, Cref, Cos and Cc
-are therefore about 4.7 % above what the top plates give in silicon, which
-makes the extracted settling and noise figures slightly pessimistic. Note
-that 5.5 fF of SENSE-to-REFD wiring left out of the die's Cref would read
-as 1 mV of offset.
+At first the extraction was signed off as Magic gives it, and the
+whole-circuit decks added the whole SENSE-to-REFD and SENSE-to-P
+capacitance to the die's Cref and to the gain's Cf. Cos and Cc kept their
+share, about 1.1 pF and 1.3 pF, which made the extracted noise and phase
+margin slightly optimistic (design review, finding S-17).
+
+The sign-off now simulates the project's own extraction,
+build/core_extracted.spice, which the signoff configurations name with
+``extracted``. ``make build/core_as_built.spice`` extracts the core with
+``signoff extract``, extracts one unit of each size alone from
+layout/mim_unit.tcl, and layout/as_built.py takes the unit's count times the
+number of units off the wiring between the two plates of every MIM array
+(Cref, Cf, Cos, Cc and the reset Miller bank). What is left is real wiring
+and stays in the netlist. It is 16 to 17 fF for Cref and Cf and under 0.1 pF
+for Cos and Cc on the drawn core, and the fixture still adds the Cref and Cf
+part to the die's Cref and to the gain's Cf, because the system calibrates
+the absolute Cref. signoff checks that this netlist matches the schematic and
+holds at least half of Magic's capacitance. Note that 5.5 fF of
+SENSE-to-REFD wiring left out of the die's Cref would read as 1 mV of
+offset.
 
 GDS written after a DRC style change loses the resistor marker
 --------------------------------------------------------------
@@ -314,7 +423,8 @@ corner, so the balance holds over the temperature range, and below 50 C
 the leakage is smaller by orders of magnitude anyway. The droop at the three
 corners is in records/corners.txt. Note that silicon need not share the
 models' ratio, and a die whose n+ junctions leak more than modelled shows
-the droop of the old sign.
+the droop of the old sign. For that reason MBAL was later removed again
+(see "Leakage on N without the junction balance").
 
 Measures that keep seven digits
 -------------------------------
@@ -373,3 +483,199 @@ model_parameters.txt in its run folder.
    * - v_amp_out_v
      - amplifier noise at OUT in the integrate phase
      - the noise bench's integrate configuration
+
+DRV returning before the switches closed
+----------------------------------------
+
+At the start of each reset DRV rose before P1 and P1E had closed S_X and
+S_AZ (design review, finding S-18), so the drive step landed on SENSE and N
+while they still floated. The phasegen_timing bench prints the margin as
+drv_after_p1_ns, the DRV rise less the later of the P1 and P1E rises, both
+at half the supply. It read -6.57 ns at ff_hot and -2.2 ns at ss_cold_1v98
+(records/blocks.txt, records/crossings.txt). DRV's rising edge was timed by
+the drive delay alone, two inverters of L = 10 after P2 falls, while P1 and
+P1E follow the fall of P2 through the non-overlap feedback and the L = 12
+lag chain. The two paths track differently over process and supply, and at
+the fast corner the drive delay won.
+
+DRV is now released by a gate that watches the switches. A NAND of P1 and
+P1E reports that both are high, and two inverters of L = 3.8 delay that
+report for margin. The release gate (MPR1 to MNR4) takes DRV high only when
+the drive delay has ended and the delayed report is there, and it holds DRV
+high after P1E falls in the next integrate phase. Only the drive delay takes
+DRV low, so DRV still falls 20 ns or more after P2 rises. Because the rise
+waits on P1 and P1E themselves, it follows the later of the two at every
+corner, and the L = 3.8 stage sets how far behind. The phase_order row of
+signoff/readout.toml holds drv_after_p1_ns to 5 ns or more at tt, ss_cold
+and ff_hot, which is over three P1E edges.
+
+The signoff readout configuration supplies tgate only inside the core, so
+the bench now writes out the S_X pair with the tgate cell's sizes instead of
+instantiating the cell. R_SX reads the same as before at every corner.
+
+The figures below come from these runs, each with its own ``--out`` folder:
+
+- ``signoff sim benches/blocks.toml phasegen_timing --corner C`` for tt,
+  ss_cold and ff_hot
+- ``signoff sim benches/crossings.toml phasegen_timing --corner C`` for
+  ff_hot_1v62, ss_cold_1v98, ss_cold_rc_low and ff_hot_rc_high
+- ``signoff sim signoff/readout.toml phasegen_timing --corner C`` for tt,
+  ss_cold and ff_hot, which gave the same figures and met the row
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - drv_after_p1_ns before (ns)
+     - drv_after_p1_ns after (ns)
+     - drv_delay_ns after (ns)
+   * - tt
+     - 0.21
+     - 10.47
+     - 36.94
+   * - ss_cold
+     - 11.37
+     - 15.45
+     - 46.24
+   * - ff_hot
+     - -6.57
+     - 8.17
+     - 32.89
+   * - ff_hot_1v62
+     - 0.46
+     - 12.44
+     - 45.08
+   * - ss_cold_1v98
+     - -2.2
+     - 8.72
+     - 31.00
+   * - ss_cold_rc_low
+     - 11.37
+     - 15.45
+     - 46.24
+   * - ff_hot_rc_high
+     - -6.57
+     - 8.17
+     - 32.89
+
+The gaps, the P1E lead and its ratio to R_SX C_SENSE, the skews and the
+edges moved by 0.01 ns or less, and drv_delay_ns by 0.12 ns or less. The
+mean current of the generator and drivers rose by about 0.02 uA at tt and
+0.11 uA at ff_hot.
+
+Transient noise seeds that did not take
+---------------------------------------
+
+The first calibration runs of the transient noise check gave the same
+samples for two different seeds. The header that ``signoff sim`` writes
+sets ``.option seed=1``, and in ngspice 45 the first seed option of a deck
+wins, while for reltol the last one does. Each run of benches/noise_check.py
+therefore sets its own ``.option seed=N`` right after the title, ahead of the
+header, and the record shows that the same seed repeats exactly and two seeds
+do not correlate.
+
+Leakage on N without the junction balance
+-----------------------------------------
+
+The droop row at ff_hot was met by a balance. The inner S_AZ legs had their
+bodies on VSS and VDD, so their n+ and p+ junctions on N sat at full reverse
+bias and leaked in opposite directions, and the pfet MBAL added p+ area on N
+until the two nearly cancelled. The kit's junction leakage does not move with
+the process corner, so no corner tested the ratio that the balance rested on.
+On the extracted core at ff_hot the n+ junctions on N carried -38.8 pA and the
+p+ junctions +44.9 pA, and with either kind doubled or halved the hold drooped
+by 0.96 to 2.19 mV against the 0.5 mV row.
+
+The four inner legs now have their bodies on VCM, and MBAL is removed. Their
+nfets and dummies sit in one isolated p-well, a deep n-well under the four
+rows inside an n-well ring on VDD, and their pfets in an n-well of their own on
+VCM, 4.5 um from the deep n-well. The open leg has no drain-source voltage,
+and its junctions on N see only N - VCM, which is the amplifier's input
+offset. In the nominal runs that offset is -5.2 mV at ff_hot. Near zero bias a
+junction conducts its saturation current divided by the thermal voltage per
+volt, so both junction kinds on N now carry current into N, 1.78 pA per mV of
+offset in all. The net current is no smaller than the balance left, but
+doubling or halving either kind moves the droop by 0.13 mV at most. Note that
+the leakage on N now follows the amplifier's input offset, systematic and
+random, instead of the ratio of n+ to p+ leakage.
+
+The hold of the droop bench at ff_hot, split by benches/droop_record.toml
+(``make droop-record``, records/droop.txt) after the change and by the same
+benches on commit 630b57b before it, in mV at OUT for the positive and the
+negative full scale:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, with MBAL
+     - After
+   * - Droop bench, change of OUT
+     - -0.116, +0.011
+     - +0.009, +0.113
+   * - Same hold with 1 mohm references
+     - -0.258, -0.234
+     - -0.384, -0.344
+   * - Reference recovery (the difference)
+     - +0.142, +0.245
+     - +0.393, +0.457
+   * - Junction current into N, n+ and p+ (pA)
+     - -38.8, +44.9
+     - +5.4, +3.7
+   * - Largest droop with n+ or p+ on N doubled or halved
+     - 2.19
+     - 0.24
+
+At tt the hold with stiff references moves OUT by 4 uV or less, before and
+after, so the 0.12 mV that the droop bench shows there is the references
+recovering. At ff_hot the recovery grew with the change. The fixture holds VCM
+at 0.6 V while VDD is still 0 at t = 0, and in that operating point the core
+draws 128 uA from VCM against 69 uA before. The reference is still recovering
+when the hold starts, VCM rises by 76 to 97 uV during the hold, and OUT
+follows it with a gain of about 5. This recovery now nearly cancels the
+leakage part, so read the droop row together with records/droop.txt. The
+p-well on VCM sits in a deep n-well on VDD, a junction that the extraction
+leaves out, so VCM must not exceed VDD by a diode drop during power-up.
+
+The nominal offset rose, because the inner nfets no longer have body effect
+and carry more channel charge when S_AZ opens. ``signoff sim
+signoff/readout.toml offset --samples 0`` gave 0.53 and 0.83 mV at tt, 0.19
+and 0.46 mV at ss_cold, and 1.03 and 1.33 mV at ff_hot, before and after.
+Thirty mismatch samples at ff_hot give 1.57 mV for the mean magnitude plus
+3 sigma, against 1.31 mV in the CI run of the README, within the 2 mV row.
+
+The junction areas on N in the extracted core come from Magic's ext2spice as
+``signoff extract`` runs it, on a flattened copy of the GDS and without the
+distributed-junction option -d. signoff only renames the nets. A flat extraction of build/core.gds run by hand
+(flatten, extract all, ext2spice lvs with hierarchy off) gives the same ad,
+as, pd and ps for every transistor as build/extracted/core.spice. For a
+transistor whose two diffusions are on one net, such as a dummy, Magic's
+extractor writes no area for the first terminal. ext2spice then gives the
+first such terminal on a net the net's whole n+ or p+ area and perimeter,
+and every other terminal keeps its own. On N one n dummy had as = 11.6 um2
+and one p dummy as = 16.82 um2, each the whole net, on top of every
+terminal's own area. ``ext2spice -d`` (distributed junctions) gives the drawn
+areas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junctions on N before the change
+     - n+ (um2)
+     - p+ (um2)
+   * - Drawn
+     - 11.6
+     - 16.82
+   * - signoff extract, and Magic by hand on the flattened GDS
+     - 20.3
+     - 28.13
+   * - Magic by hand, flattened, ``ext2spice -d``
+     - 11.6
+     - 16.82
+   * - Magic by hand on the hierarchical GDS
+     - 11.6
+     - 22.04
+
+After the change N has 11.6 um2 of each kind drawn and 20.3 um2 extracted,
+so the junction currents on N above and in records/droop.txt are about 1.75
+times what the drawn junctions leak.

@@ -5,7 +5,8 @@ The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading added the range_fsm case (R-1).
 The first whole circuit was then reviewed as a design review would read it
 (S-1 to S-7), and the work after it (noise attempt, drawn core, model,
-faults) by reading and hand calculation (S-8 to S-13). Each finding is kept below
+faults) by reading and hand calculation (S-8 to S-13), and the drawn core,
+the model and the datasheet in the same way (S-14 to S-18). Each finding is kept below
 with the run that covers it. "Met" means that the named run holds the limit
 at every corner it names. Figures are given in the README's results table
 (from the CI sign-off run) and in the records under records/, and are not
@@ -254,3 +255,64 @@ repeated here.
      - The P1E lead is set from the slowest corner and crossing, and the
        phasegen bench prints the ratio at each.
      - records/blocks.txt and records/crossings.txt. Met.
+   * - S-14
+     - The noise bench referred the samples frozen across Cos and on SENSE
+       to the input with the sense capacitance alone, and took the integrate
+       term at another dC than the model. The charge balance gives about a
+       fifth more, and a current across a channel is weighted differently
+       from a voltage in series with a gate.
+     - serious
+     - benches/noise.py takes the frozen charge on the N and SENSE islands as
+       the output of .noise, from every capacitance on each island and the
+       pair's gate capacitances at the operating point, refers it through the
+       charge balance of integrate, takes every term with the die at Cref +
+       2 pF, credits no correlated double sampling, and prints the table by
+       contributor. A transient run with seeded channel noise at M1 to M4
+       checks it (``make noise-check``).
+     - noise row at tt, ss_cold and ff_hot in the CI sign-off run, and
+       records/noise_check.txt, where the estimate for the same sources and
+       the transient agree within 15 %. Met.
+   * - S-15
+     - After the reweighting the noise missed 1.0 fF at every corner. The N
+       charge carried most of it: the 5.8 pF gate of the pair rode on N, and
+       the unity-gain reset loop integrated the amplifier's noise on 30 pF.
+     - serious
+     - Input pair W = 200, L = 1. A reset Miller bank of 30 pF and a reset
+       load of about 65 pF, both switched in with P1, so they are in while
+       S_AZ opens and out in integrate. Sized from the budget in the design
+       notes ("Noise above its budget", attempt 4).
+     - noise row at every corner (CI sign-off run), the crossings in
+       records/crossings.txt, and records/noise_budget.txt. Settling,
+       stability, offset and supply are held by their rows. Met.
+   * - S-16
+     - Droop was met by a balance between the n+ and p+ leakage on N, which
+       no corner varies, and the extraction gives one terminal of a node the
+       node's whole diffusion area.
+     - serious
+     - The inner S_AZ legs have their wells on VCM (the NMOS in an isolated
+       p-well), so their junctions on N see only the amplifier's offset, and
+       the balance device is gone. ``make droop-record`` splits the droop
+       into leakage and reference recovery and scales the n+ and p+ leakage
+       on N by 2 and 0.5.
+     - droop row at ff_hot (CI sign-off run) and records/droop.txt, where
+       every scaled run stays within 0.5 mV. The area bookkeeping is
+       described in the design notes. Met.
+   * - S-17
+     - Cos and Cc kept Magic's metal4-over-metal3 count under their top
+       plates, so the extracted noise and phase margin were slightly
+       optimistic, and the noise row ran on the extracted core.
+     - minor
+     - The sign-off simulates the project's own extraction, with each unit's
+       count taken off Cos, Cc and the reset Miller bank (layout/as_built.py).
+       The noise row runs on the schematic core, as the specification states,
+       and prints the extracted core's figure beside it.
+     - noise and stability rows in the CI sign-off run. Met.
+   * - S-18
+     - DRV returned about 6.6 ns before the later of P1 and P1E had risen at
+       ff_hot, so each reset began with the drive step on a floating node.
+     - serious
+     - DRV rises only once a NAND of P1 and P1E and a short delay report both
+       switches closed.
+     - phase_order row (phasegen bench, at least 5 ns) at tt, ss_cold and
+       ff_hot in the CI sign-off run, and the crossings in
+       records/crossings.txt. Met.

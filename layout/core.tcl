@@ -70,8 +70,11 @@ proc place {cell x y} {
 # their coupling to the gate.
 # Above the devices: a VSS shield on metal3, then CK and CKB as an adjacent pair.
 # Below: VSS and VDD rails on metal1.
+# The inner S_AZ leg (iso) has its bodies on VCM. One metal1 rail takes both guard
+# rings, and its nfets sit apart from its pfets, so that the deep n-well drawn
+# around them in the bank stays 4.5 um from the pfets' own n-well (nwell.7).
 
-proc switch_cell {name lvt} {
+proc switch_cell {name lvt {iso 0}} {
     global sw
     if {$lvt} {
         set nt nfet_01v8_lvt; set pt_ pfet_01v8_lvt
@@ -82,6 +85,7 @@ proc switch_cell {name lvt} {
         set nW 5; set nD 2.5; set pW 5; set pD 2.5; set nL 0.15; set pL 0.15
         set xs {2.0 4.6 7.2 11.6 14.4 17.2}; set width 19.5
     }
+    if {$iso} { set xs {2.9 5.5 8.1 16.2 19.0 21.8}; set width 24.1 }
     set H [expr {max($nW, $pW) / 2.0 + 1.0}]
     set yc [expr {$H + 2.2}]
     # name type W L gate left right
@@ -127,7 +131,7 @@ proc switch_cell {name lvt} {
         v2 $xd $yt
         # body ring to its rail
         set rb [expr {$yc - $W / 2.0 - ($t eq "n" ? 0.67 : 0.715)}]
-        if {$t eq "n"} {
+        if {$iso || $t eq "n"} {
             pt metal1 [expr {$xd - 0.3}] $yVSS [expr {$xd + 0.3}] $rb
         } else {
             set ys [expr {$yc - $H - 0.05}]
@@ -148,12 +152,28 @@ proc switch_cell {name lvt} {
     hw metal3 0 $width $ySh 0.4
     hw metal3 0 $width $yCK 0.4
     hw metal3 0 $width $yCKB 0.4
-    hw metal1 0 $width $yVSS 0.5
-    hw metal1 0 $width $yVDD 0.5
-    # shield tied to VSS at the left end
-    vw metal1 0.4 $yVSS [expr {$ySh + 0.15}] 0.3
-    v1 0.4 $ySh
-    v2 0.4 $ySh
+    if {$iso} {
+        # VCM rail, short of the next cell's VSS rail, and its drop to metal3.
+        # The shield is tied by the next cell.
+        hw metal1 2.0 [expr {$width - 0.6}] $yVSS 0.5
+        set xVcm [expr {$width - 1.2}]
+        set yVcm [expr {$yVSS + 0.8}]
+        v1 $xVcm $yVSS
+        vw metal2 $xVcm $yVSS $yVcm 0.3
+        v2 $xVcm $yVcm
+        set sw($name,xVcm) $xVcm
+        set sw($name,yVcm) $yVcm
+        # the nfets' p-well, which the deep n-well isolates
+        set sw($name,hole) [list [expr {[lindex $xs 0] - 1.155}] [expr {$yc - $nW / 2.0 - 1.15}] \
+            [expr {[lindex $xs 2] + 1.155}] [expr {$yc + $nW / 2.0 + 1.15}]]
+    } else {
+        hw metal1 0 $width $yVSS 0.5
+        hw metal1 0 $width $yVDD 0.5
+        # shield tied to VSS at the left end
+        vw metal1 0.4 $yVSS [expr {$ySh + 0.15}] 0.3
+        v1 0.4 $ySh
+        v2 0.4 $ySh
+    }
     set sw($name,height) [expr {2 * $H + 5.2}]
     set sw($name,width) $width
     set sw($name,yA) $yA
@@ -170,6 +190,7 @@ proc switch_cell {name lvt} {
 load core
 switch_cell core_sw 0
 switch_cell core_swlvt 1
+switch_cell core_swiso 0 1
 load core
 
 # unit capacitors
@@ -288,24 +309,28 @@ v3 $xSenseSpine $ySenseTab
 
 # switch bank
 set xb 162.0; set yb 70.0
+set wIso $sw(core_swiso,width)
 set rows {}
 # row: cell x-offset A B CK CKB
 lappend rows [list core_swlvt 0 P OUT P2 P2B]
 lappend rows [list core_sw 0 P VCM P1 P1B]
 lappend rows [list core_sw 0 SENSE VCM P1 P1B]
-lappend rows [list core_sw 19.5 AZM VCM P1EB P1E]
-for {set k 0} {$k < 4} {incr k} { lappend rows [list {core_sw core_sw} {0 19.5} {N AZM} {AZM OUT} P1E P1EB] }
+lappend rows [list core_sw $wIso AZM VCM P1EB P1E]
+for {set k 0} {$k < 4} {incr k} { lappend rows [list {core_swiso core_sw} [list 0 $wIso] {N AZM} {AZM OUT} P1E P1EB] }
 # columns on the right of the bank (metal4): each phase pair between VSS shields,
 # then OUT, VCM and VDD, so that no pair passes under OUT
-array set col [list VSSa [expr {$xb+41.0}] \
-    P1E [expr {$xb+43.0}] P1EB [expr {$xb+44.2}] VSSb [expr {$xb+46.2}] \
-    P1 [expr {$xb+48.2}] P1B [expr {$xb+49.4}] VSSc [expr {$xb+51.4}] \
-    P2 [expr {$xb+53.4}] P2B [expr {$xb+54.6}] VSSd [expr {$xb+56.6}] \
-    OUT [expr {$xb+58.6}] VCM [expr {$xb+60.6}] VDD [expr {$xb+62.6}]]
+set xc [expr {$xb + $wIso + $sw(core_sw,width) + 2.0}]
+array set col [list VSSa $xc \
+    P1E [expr {$xc+2.0}] P1EB [expr {$xc+3.2}] VSSb [expr {$xc+5.2}] \
+    P1 [expr {$xc+7.2}] P1B [expr {$xc+8.4}] VSSc [expr {$xc+10.4}] \
+    P2 [expr {$xc+12.4}] P2B [expr {$xc+13.6}] VSSd [expr {$xc+15.6}] \
+    OUT [expr {$xc+17.6}] VCM [expr {$xc+19.6}] VDD [expr {$xc+21.6}]]
 set y $yb
 set ytop(P1E) 0; set ytop(P1) 0; set ytop(P2) 0
 set azm_y {}
 set nA_y {}
+set iso_y {}
+set shunt_y 0
 foreach row $rows {
     lassign $row cells xoffs anets bnets ck ckb
     set c0 [lindex $cells 0]
@@ -338,9 +363,16 @@ foreach row $rows {
         hw metal3 [expr {$col(VSSa) - 0.5}] [expr {$col(OUT) - 0.6}] $yB 0.8
         foreach c {VSSa VSSb VSSc VSSd} { v3 $col($c) $yB }
     }
+    # the inner leg's VCM rail to the VCM column
+    if {$c0 eq "core_swiso"} {
+        set yv3 [expr {$y + $sw($c0,yVcm)}]
+        hw metal3 [expr {$xb + $sw($c0,xVcm) - 0.2}] [expr {$col(VCM) + 0.25}] $yv3 0.4
+        v3 $col(VCM) $yv3
+        lappend iso_y $y
+    }
     # T-switch middle node: B of the inner leg meets A of the outer leg
     if {[llength $cells] == 2} {
-        set xj [expr {$xb + 19.5}]
+        set xj [expr {$xb + $wIso}]
         vw metal2 $xj [expr {$yB - 0.15}] [expr {$yA + 0.15}] 0.4
         set ym [expr {($yA + $yB) / 2.0}]
         v23 $xj $ym
@@ -352,6 +384,7 @@ foreach row $rows {
         vw metal2 $x0 [expr {$yA - 0.15}] [expr {$yA + 0.6}] 0.4
         v23 $x0 [expr {$yA + 0.45}]
         lappend azm_y [expr {$yA + 0.45}]
+        set shunt_y $y
     } elseif {$an eq "P"} {
         hw metal2 [expr {$xPSpine - 0.2}] $x0 $yA 0.3
         v2 $xPSpine $yA
@@ -367,43 +400,43 @@ foreach row $rows {
 }
 set ybank1 $y
 # AZM joins the T-switch legs and the shunt
-vw metal4 [expr {$xb + 19.5}] [expr {[lindex $azm_y 0] - 0.25}] [expr {[lindex $azm_y end] + 0.25}] 0.6
+vw metal4 [expr {$xb + $wIso}] [expr {[lindex $azm_y 0] - 0.25}] [expr {[lindex $azm_y end] + 0.25}] 0.6
 # P spine, N landing
 set yPBusHi [expr {[cfy 4] + 5.715 + $yPb}]
 vw metal3 $xPSpine [expr {$yPLo - 0.3}] [expr {max($yPHi, $yPBusHi) + 0.2}] 1.0
 vw metal3 $xNland [expr {[lindex $nA_y 0] - 0.2}] [expr {$yNbus + 0.35}] 1.0
 v3 $xNland $yNbus
 
-# p+ leakage balance on N above the bank: a pfet held off by its gate on VDD,
-# both diffusions on N, its ring on VDD
-set balW 9.0
-set balcell [devkind pfet_01v8_bal sky130_fd_pr__pfet_01v8 w $balW l 0.15 nf 1 guard 1 viagt 100 viagb 100 viasrc 100 viadrn 100]
-set xbal [expr {$xb + 8.0}]
-set ybal [expr {$ybank1 + $balW / 2.0 + 3.0}]
-place $balcell $xbal $ybal
-set in [expr {0.15 / 2.0 + 0.03}]
-set yNbal [expr {$ybal + 0.3}]
-foreach side {-1 1} {
-    set xi [expr {$xbal + $side * $in}]
-    set xo [expr {$xbal + $side * ($in + 0.36)}]
-    pt metal1 $xi [expr {$yNbal - 0.16}] $xo [expr {$yNbal + 0.16}]
-    v1 [expr {($xi + $xo) / 2.0}] $yNbal
+# Deep n-well under the inner legs' nfets, one tub for the four rows. Its hole
+# spans from the shunt row, which is empty there, to the top row. The n-well ring
+# straddles the tub's edge by 0.5 um outside and 1.1 um inside (nwell.5a, nwell.6),
+# carries an n-tap all round, and is tied to VDD on metal1 along the bottom, down
+# to the shunt row's VDD rail.
+lassign $sw(core_swiso,hole) hx1 hy1 hx2 hy2
+set hx1 [expr {$xb + $hx1}]; set hx2 [expr {$xb + $hx2}]
+set hy1 [expr {[lindex $iso_y 0] - 0.4}]; set hy2 [expr {[lindex $iso_y end] + $hy2}]
+pt dnwell [expr {$hx1 - 1.1}] [expr {$hy1 - 1.1}] [expr {$hx2 + 1.1}] [expr {$hy2 + 1.1}]
+set rx1 [expr {$hx1 - 1.6}]; set rx2 [expr {$hx2 + 1.6}]
+set ry1 [expr {$hy1 - 1.6}]; set ry2 [expr {$hy2 + 1.6}]
+foreach {x1 y1 x2 y2} [list $rx1 $ry1 $hx1 $ry2  $hx2 $ry1 $rx2 $ry2 \
+        $rx1 $ry1 $rx2 $hy1  $rx1 $hy2 $rx2 $ry2] {
+    pt nwell $x1 $y1 $x2 $y2
 }
-hw metal2 [expr {$xNland - 0.2}] [expr {$xbal + $in + 0.35}] $yNbal 0.3
-v2 $xNland $yNbal
-vw metal3 $xNland [expr {$yNbus - 0.35}] [expr {$yNbal + 0.2}] 1.0
-# gate pad up to the ring; the lower gate contact needs metal1 of its own
-set ygb [expr {$ybal + $balW / 2.0 + 0.205}]
-pt metal1 [expr {$xbal - 0.16}] $ygb [expr {$xbal + 0.16}] [expr {$ybal + $balW / 2.0 + 0.95}]
-pt metal1 [expr {$xbal - 0.16}] [expr {$ybal - $balW / 2.0 - 0.525}] [expr {$xbal + 0.16}] [expr {$ybal - $balW / 2.0 - 0.205}]
-# ring to the VDD column
-set rbal [expr {$ybal - $balW / 2.0 - 0.715}]
-set yVddBal [expr {$rbal - 1.0}]
-pt metal1 [expr {$xbal - 0.3}] [expr {$yVddBal - 0.25}] [expr {$xbal + 0.3}] $rbal
-hw metal1 [expr {$xbal - 0.3}] [expr {$col(VDD) + 0.2}] $yVddBal 0.5
-v123 $col(VDD) $yVddBal
-vw metal4 $col(VDD) $ybank1 [expr {$yVddBal + 0.25}] 1.0
-puts "balance device at $xbal $ybal, N track $yNbal, VDD $yVddBal, bank top $ybank1, N bus $yNbus"
+set tx1 [expr {$hx1 - 0.8}]; set tx2 [expr {$hx2 + 0.8}]
+set ty1 [expr {$hy1 - 0.8}]; set ty2 [expr {$hy2 + 0.8}]
+# n-tap, with contacts short of the corners, where the tap must extend past them (licon.7)
+foreach {x1 y1 x2 y2} [list $tx1 $ty1 $tx1 $ty2  $tx2 $ty1 $tx2 $ty2 \
+        $tx1 $ty1 $tx2 $ty1  $tx1 $ty2 $tx2 $ty2] {
+    pt nsd [expr {$x1 - 0.17}] [expr {$y1 - 0.17}] [expr {$x2 + 0.17}] [expr {$y2 + 0.17}]
+    set ex [expr {$x1 == $x2 ? 0.0 : 0.5}]; set ey [expr {$x1 == $x2 ? 0.5 : 0.0}]
+    pt nsc [expr {$x1 - 0.17 + $ex}] [expr {$y1 - 0.17 + $ey}] [expr {$x2 + 0.17 - $ex}] [expr {$y2 + 0.17 - $ey}]
+}
+pt viali [expr {$tx1 + 0.5}] [expr {$ty1 - 0.085}] [expr {$tx2 - 0.5}] [expr {$ty1 + 0.085}]
+hw metal1 [expr {$tx1 - 0.25}] [expr {$tx2 + 0.25}] $ty1 0.5
+set yRingVdd [expr {$shunt_y + $sw(core_sw,yVDD)}]
+vw metal1 $tx2 $yRingVdd $ty1 0.5
+hw metal1 $tx2 [expr {$xb + $wIso + 0.5}] $yRingVdd 0.5
+puts "deep n-well hole $hx1 $hy1 $hx2 $hy2, bank top $ybank1"
 # REFD spine to the bottom edge
 vw metal3 $xRefdSpine 0 [expr {[cfy 4] + 5.715 + $yRb + 0.3}] 1.0
 
@@ -430,10 +463,25 @@ vw metal4 $col(VDD) 0 $ybank1 1.0
 # edge) sits above the arrays. Each pin leaves its edge on metal2 to its own track
 # of a ring around the cell (metal3 along the bottom and top, metal4 along the
 # sides), which leads round to the bottom side and drops onto the core's net.
+# P1 and P1B drop right of the VDD column, as wide as the phase columns, and
+# turn onto their own columns under the bank, so that the pair passes under no
+# OUT track or column.
+set have_ota [file exists layout/ota.tcl]
+set xPhaseDrop [expr {$col(VDD) + 2.6}]
+foreach {p k} {P1 0 P1B 1} {
+    set x [expr {$xPhaseDrop + 1.2 * $k}]
+    set y [expr {$yb - 4.0 - 1.2 * $k}]
+    if {$have_ota} {
+        hw metal3 [expr {$col($p) - 0.25}] [expr {$x + 0.25}] $y 0.4
+        v3 $col($p) $y
+        v3 $x $y
+    }
+    set phase_drop($p) [list $p $x $y 0.6]
+}
 set ota_drop [list INN [list N $xNland $yNbus] INP [list VCM $col(VCM) $ybank1] \
     OUT [list OUT $col(OUT) $ybank1] VSS [list VSS $col(VSSa) $ybank1] \
-    VDD [list VDD $col(VDD) $ybank1] VBP [list VBP {} {}] VBN [list VBN {} {}]]
-set have_ota [file exists layout/ota.tcl]
+    VDD [list VDD $col(VDD) $ybank1] VBP [list VBP {} {}] VBN [list VBN {} {}] \
+    P1 $phase_drop(P1) P1B $phase_drop(P1B)]
 set label_at(VBP) {}
 set label_at(VBN) {}
 if {$have_ota} {
@@ -446,7 +494,7 @@ if {$have_ota} {
     select top cell
     lassign [box values] ox1 oy1 ox2 oy2
     set pins {}
-    foreach p {VDD VSS INP INN OUT VBP VBN} {
+    foreach p {VDD VSS INP INN OUT VBP VBN P1 P1B} {
         if {[catch {findlabel $p} err]} { error "ota: no label $p ($err)" }
         lassign [box values] lx1 ly1 lx2 ly2
         lappend pins [list $p $lx1 $ly1 $lx2 $ly2]
@@ -474,7 +522,8 @@ if {$have_ota} {
         set ly1 [expr {$ly1 + $Y0}]; set ly2 [expr {$ly2 + $Y0}]
         set d [expr {3.0 + 2.5 * $k}]
         incr k
-        lassign [dict get $ota_drop $p] net xd yd
+        lassign [dict get $ota_drop $p] net xd yd wd
+        if {$wd eq {}} { set wd 1.0 }
         # the pin's edge: the nearest side of the cell, within 2 um
         set gaps [list [expr {$lx1 - $bx1}] L [expr {$bx2 - $lx2}] R [expr {$ly1 - $by1}] B [expr {$by2 - $ly2}] T]
         set edge {}
@@ -511,25 +560,27 @@ if {$have_ota} {
             if {$x1_ == $x2_ && $y1_ == $y2_} continue
             if {$y1_ == $y2_} {
                 hw metal3 [expr {min($x1_,$x2_) - 0.5}] [expr {max($x1_,$x2_) + 0.5}] $y1_ 1.0
-                lappend hsegs [list $net $y1_ [expr {min($x1_,$x2_)}] [expr {max($x1_,$x2_)}]]
+                lappend hsegs [list $net $y1_ [expr {min($x1_,$x2_)}] [expr {max($x1_,$x2_)}] 1.0]
             } else {
                 vw metal4 $x1_ [expr {min($y1_,$y2_) - 0.5}] [expr {max($y1_,$y2_) + 0.5}] 1.0
-                lappend vsegs [list $net $x1_ [expr {min($y1_,$y2_)}] [expr {max($y1_,$y2_)}]]
+                lappend vsegs [list $net $x1_ [expr {min($y1_,$y2_)}] [expr {max($y1_,$y2_)}] 1.0]
             }
             if {$i > 0} { v3 $x1_ $y1_ }
         }
         # the drop onto the net (metal4)
-        vw metal4 $xd $yd [expr {$ylo + 0.5}] 1.0
+        vw metal4 $xd $yd [expr {$ylo + 0.5}] $wd
         v3 $xd $ylo
-        lappend vsegs [list $net $xd $yd $ylo]
+        lappend vsegs [list $net $xd $yd $ylo $wd]
     }
-    # tracks of different nets on one layer must not meet
+    # Tracks of different nets on one layer must keep 1 um between their edges.
+    # A phase may run 0.5 um from its bar, as the pair does in the columns.
     foreach segs [list $hsegs $vsegs] {
         foreach a $segs {
             foreach b $segs {
-                lassign $a na ca lo_a hi_a
-                lassign $b nb cb lo_b hi_b
-                if {$na ne $nb && abs($ca - $cb) < 2.0 && $lo_a < $hi_b + 2.0 && $lo_b < $hi_a + 2.0} {
+                lassign $a na ca lo_a hi_a wa
+                lassign $b nb cb lo_b hi_b wb
+                set gap [expr {[lsort [list $na $nb]] eq {P1 P1B} ? 0.5 : 1.0}]
+                if {$na ne $nb && abs($ca - $cb) < ($wa + $wb) / 2.0 + $gap && $lo_a < $hi_b + 2.0 && $lo_b < $hi_a + 2.0} {
                     error "ota hookup: tracks of $na and $nb meet near $ca"
                 }
             }

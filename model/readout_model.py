@@ -48,10 +48,18 @@ Noise per sample
 kT/(Cos + Cin) is frozen on Cos when S_AZ opens, and kT/C_SENSE on the sense
 node when S_X opens, with C_SENSE = Cx + Cref + Cps + Cf. The amplifier adds
 v_amp_reset on Cos in the reset phase and v_amp_out at OUT in the integrate
-phase. Referred to the input as charge over VP::
+phase. Each frozen sample reaches the input through the charge balance of
+integrate: a voltage held across Cos with C_SENSE (1 + Cin/Cos) + Cin, the
+sense sample with C_SENSE + Cos Cin/(Cos + Cin), and the integrate noise with
+Cf. Referred to the input as charge over VP::
 
-    q^2 = C_SENSE^2 [kT/(Cos + Cin) + kT/C_SENSE + v_amp_reset^2] + Cf^2 v_amp_out^2
+    w_os = C_SENSE (1 + Cin/Cos) + Cin
+    w_sense = C_SENSE + Cos Cin / (Cos + Cin)
+    q^2 = w_os^2 [kT/(Cos + Cin) + v_amp_reset^2] + w_sense^2 kT/C_SENSE + Cf^2 v_amp_out^2
     noise = sqrt(q^2) / VP
+
+The noise bench weights every device by the charge it leaves on the N and
+SENSE islands, which this lumped form does not resolve.
 """
 
 import math
@@ -218,6 +226,8 @@ def noise_ff(parameters, dc=0.0, cps=None):
     kt = BOLTZMANN * (p.temp_c + KELVIN)
     c_sense = (p.cref_f + dc) + p.cref_f + cps + p.cf_f
     cin = (p.cin_pos_f + p.cin_neg_f) / 2
-    v_sense_squared = kt / (p.cos_f + cin) + kt / c_sense + p.v_amp_reset_v ** 2
-    q_squared = c_sense ** 2 * v_sense_squared + p.cf_f ** 2 * p.v_amp_out_v ** 2
+    w_os = c_sense * (1 + cin / p.cos_f) + cin
+    w_sense = c_sense + p.cos_f * cin / (p.cos_f + cin)
+    q_squared = (w_os ** 2 * (kt / (p.cos_f + cin) + p.v_amp_reset_v ** 2)
+                 + w_sense ** 2 * kt / c_sense + p.cf_f ** 2 * p.v_amp_out_v ** 2)
     return math.sqrt(q_squared) / p.vp_v * 1e15

@@ -76,7 +76,12 @@ def test_noise_by_hand(hand_case):
     print("model: noise per sample by hand")
     kt = 1.380649e-23 * 300.15
     c_sense = 5e-12 + 5e-12 + 10e-12 + 5e-12
-    q = math.sqrt(c_sense ** 2 * (kt / 30e-12 + kt / c_sense + 20e-6 ** 2) + (5e-12 * 100e-6) ** 2)
+
+    # Cos 25 pF and Cin 5 pF: 25 (1 + 5/25) + 5 = 35 pF on Cos, 25 + 25*5/30 pF on SENSE
+    w_os = 35e-12
+    w_sense = 25e-12 + 25e-12 * 5 / 30
+    q = math.sqrt(w_os ** 2 * (kt / 30e-12 + 20e-6 ** 2) + w_sense ** 2 * kt / c_sense
+                  + (5e-12 * 100e-6) ** 2)
     assert model.noise_ff(hand_case) == pytest.approx(q / 0.9 * 1e15, rel=1e-9)
 
 

@@ -1,0 +1,10 @@
+* Less wiring between N and SENSE than two units account for
+.subckt core VDD VSS SENSE REFD
+X0 SENSE REFD sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
+X1 SENSE p sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03
+X2 n SENSE sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21
+X3 n SENSE sky130_fd_pr__cap_mim_m3_1 l=22.21 w=22.21
+C0 SENSE REFD 1f
+C2 p SENSE 0.5p
+C5 SENSE n 40f
+.ends
