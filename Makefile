@@ -137,7 +137,7 @@ plots:
 	  echo "Date:    $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	  echo "Commit:  $$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')"; \
 	  echo "Source:  $(SIGNOFF_RUNS)/transfer/tt, $(SIGNOFF_RUNS)/settling/tt and $(SIGNOFF_RUNS)/noise, left by signoff run signoff/readout.toml"; \
-	  echo "Netlist: extracted core with schematic bias, phasegen and driver"; echo; } > records/plots.txt
+	  echo "Netlist: extracted core with schematic bias, phasegen and driver; the noise bench runs the schematic core beside it"; echo; } > records/plots.txt
 	@$(PYTHON) doc/plots.py "extracted core" $(SIGNOFF_RUNS)/transfer/tt $(SIGNOFF_RUNS)/settling/tt $(SIGNOFF_RUNS)/noise >> records/plots.txt 2>&1 \
 	  || { echo "Result:  failed" >> records/plots.txt; cat records/plots.txt; exit 1; }
 	@echo "Result:  three plots written" >> records/plots.txt

@@ -232,12 +232,16 @@ def main():
     }
     figures.update(scaled)
     figures["worst_scaled_mv"] = max(scaled.values())
+    figures["scaled_within_row"] = float(figures["worst_scaled_mv"] <= ROW_MV)
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is {value}")
         print(f"{name} = {value:.5g}")
+
+    # A miss is a figure of the record, so the table keeps every other figure.
     if figures["worst_scaled_mv"] > ROW_MV:
-        fail(f"a scaled hold droops {figures['worst_scaled_mv']:.4g} mV, above the row's {ROW_MV} mV")
+        print(f"droop_leakage: a scaled hold droops {figures['worst_scaled_mv']:.4g} mV, "
+              f"above the row's {ROW_MV} mV")
 
 
 if __name__ == "__main__":

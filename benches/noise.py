@@ -103,6 +103,11 @@ Cload out 0 35p
 Rdc_sense sense vcm 1e9 noisy=0
 Rdc_n xcore.n out 1e9 noisy=0
 
+* The reset Miller bank and reset load float in integrate, and at slow
+* devices with low passives the operating point fails without a path.
+Rdc_zr {zr} {z} 1e9 noisy=0
+Rdc_lr {lr} out 1e9 noisy=0
+
 .options sparse gmin=1e-15
 """
 
@@ -427,6 +432,12 @@ def estimate(work, header, netlist, dc_f):
     else:
         wiring.write_text(".param cref_wiring = 0\n.param cf_wiring = 0\n")
 
+    separator = "_" if flat else "."
+    reset_nodes = {name: f"xcore.xota{separator}{name}" for name in ("z", "zr", "lr")}
+    nodes = {node for leaf in leaves for node in leaf[2]}
+    if not {reset_nodes["zr"], reset_nodes["lr"]} <= nodes:
+        fail("no reset Miller bank or reset load in the core")
+
     gates = [leaf for leaf in leaves if leaf[0] == "mos" and leaf[2][1] in ("xcore.n", "sense")]
     if not gates:
         fail("no transistor gate on N")
@@ -434,7 +445,7 @@ def estimate(work, header, netlist, dc_f):
 
     def circuit(vcm_ac):
         return CIRCUIT.format(header=header, netlist=netlist, root=ROOT, dc_f=dc_f, wiring=wiring,
-                              vcm_ac=vcm_ac)
+                              vcm_ac=vcm_ac, **reset_nodes)
 
     # Operating point, gate capacitances and the capacitance of N
     queries = []
@@ -470,7 +481,7 @@ def estimate(work, header, netlist, dc_f):
 
     # Capacitances of the weights, evaluated in the deck
     values_deck = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, dc_f=dc_f, wiring=wiring,
-                                 vcm_ac=0)
+                                 vcm_ac=0, **reset_nodes)
     def summed(terms, sign):
         chosen = [term[1:] for term in terms if term[0] == sign]
         return "+".join(f"{chosen.count(term)}*{term}" for term in sorted(set(chosen))) or "0"

@@ -94,9 +94,16 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (work and header and netlist):
         sys.exit("stability: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    # The leakage on N times the DC path from OUT moves the integrate point,
+    # some 25 mV at ff_hot through 1 Gohm, so the path is 100 Mohm, which
+    # leaves the loop at its crossover alone. The reset Miller bank and reset
+    # load float in integrate, and at slow devices with low passives the
+    # operating point fails without a path.
     probes = ["Vprobe OTAO OUT dc 0 ac {vinj}",
               "Iprobe 0 OUT dc 0 ac {iinj}",
-              "Rdc_n N OUT 1e9"]
+              "Rdc_n N OUT 1e8",
+              "Rdc_zr xota_zr xota_z 1e9",
+              "Rdc_lr xota_lr OUT 1e9"]
     with open(netlist) as source:
         try:
             broken, moved = cut_output(source.read(), probes)

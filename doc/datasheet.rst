@@ -14,7 +14,7 @@ which is 0.6 V +- 0.36 V for Cx - Cref of +-2 pF with VP = 0.9 V and
 VCM = 0.6 V. The amplifier offset and its reset level are stored on a 25 pF
 capacitor in series with the amplifier input, so the output needs no offset
 trim. The IP runs from one 1.8 V supply and a 100 kHz clock, and its drawn
-core takes 0.165 mm2.
+core takes 0.217 mm2.
 
 Every figure below names the run that made it. "CI" is the sign-off run of
 ``.ci/run`` on a clean clone of commit 23ad00d (README, Results), in which
@@ -84,39 +84,39 @@ for the offset over 30 mismatch samples at each corner.
      - Source
    * - Gain error, slope against VP/Cf
      - nine points over -2 pF to +2 pF
-     - -0.064
-     - -0.047
-     - -0.047
+     - -0.107
+     - -0.081
+     - -0.081
      - %
      - CI, transfer, extracted core
    * - Integral nonlinearity
      - nine points, least-squares line
-     - 0.006
-     - 0.011
-     - 0.016
+     - 0.008
+     - 0.008
+     - 0.022
      - mV
      - CI, transfer, extracted core
    * - Output offset, abs(mean) + 3 sigma
      - Cx at Cref, 30 samples
-     - 0.52
-     - 0.83
-     - 1.31
+     - 0.74
+     - 1.10
+     - 1.54
      - mV
      - CI, offset, extracted core
    * - Settling to 0.1 %
      - full-scale step into 35 pF
+     - 1.31
      - 1.47
-     - 1.64
-     - 2.12
+     - 1.94
      - us
      - CI, settling, extracted core
    * - Input-referred noise per sample
-     - estimate from .noise plus sampled kT/C
-     - 0.92
-     - 1.03
-     - 1.13
+     - estimate from .noise, die at Cref + 2 pF
+     - 0.79
+     - 0.85
+     - 0.91
      - fF rms
-     - CI, noise, extracted core
+     - CI, noise, schematic core (extracted core 0.82, 0.88, 0.96)
    * - Droop
      - full-scale output, 100 us hold, both signs
      - 0.116
@@ -133,9 +133,9 @@ for the offset over 30 mismatch samples at each corner.
      - records/corners.txt, extracted core
    * - Phase margin
      - worse of the reset and integrate loops
-     - 70.2
-     - 72.5
-     - 74.6
+     - 83.4
+     - 85.5
+     - 90.2
      - deg
      - CI, stability, extracted core
    * - Start-up time
@@ -151,28 +151,31 @@ for the offset over 30 mismatch samples at each corner.
      - -0.027
      -
      - %
-     - records/model_cps.txt, transistor runs; the model gives -0.029
+     - records/model_cps.txt, transistor runs on the core before the reset Miller bank; the model gives -0.029
    * - Output drift
      - -20 C to 85 C against 27 C, tt, 1.8 V
      -
      -
      - 0.17
      - mV
-     - records/model_drift.txt, model
+     - records/model_drift.txt, model fitted to the core before the reset Miller bank
    * - Model agreement with the circuit
      - five points over -2 pF to +2 pF, tt
      -
-     - 0.060
+     - 0.047
      -
      - mV
      - CI, model bench, extracted core
 
 The noise is an estimate, because ngspice has no periodic noise analysis and
-its devices are silent in transient. It adds the noise frozen on Cos when
-S_AZ opens, the noise frozen on SENSE when S_X opens and the amplifier's
-noise at OUT in the integrate phase, each from .noise of a held
-configuration. It misses the specification's 1 fF at tt and ff_hot after
-three recorded attempts (design notes, "Noise above its budget").
+its devices are silent in transient. It adds the charge frozen on the N
+island when S_AZ opens, the charge frozen on SENSE when S_X opens and the
+amplifier's noise at OUT in the integrate phase, each from .noise of a held
+configuration and referred to the input by the charge balance of integrate.
+For the input pair and mirror it agrees with a transient run of the whole
+readout with seeded channel noise (records/noise_check.txt). The reset
+Miller bank and reset load, switched in during reset only, set most of the
+margin (design notes, "Noise above its budget").
 
 The droop is set at ff_hot by junction leakage on N and SENSE and at the
 other corners by the references' recovery from the integrate edge. The
@@ -216,9 +219,14 @@ its block bench on the schematic (records/blocks.txt).
      - 56.8
      - ns
    * - DRV falls after P2 rises (start of the drive step)
-     - 37.0
-     - 46.4
+     - 36.9
+     - 46.2
      - 32.9
+     - ns
+   * - DRV rises after the later of P1 and P1E (S_X and S_AZ closed)
+     - 10.5
+     - 15.5
+     - 8.2
      - ns
 
 A hold is the integrate phase with CLK held low. OUT is valid from the
@@ -238,12 +246,13 @@ self test" (section "Accuracy and resolution") rewritten for Cos in series
 with the amplifier input. ``benches/model.py`` fits its parameters at the
 corner from block runs on the extracted core and compares the model with the
 whole circuit at five points. At tt in the CI run the large-signal gain
-A0 is 84.4 dB above VCM and 82.9 dB below, Cin is 4.55 pF and
-3.63 pF, and the injected charge q_inj is 2.96 fC. The parameters are
-named in the design notes ("Model parameters"). The circuit's gain
-error is 0.007 % to 0.009 % more negative than the model's at both strays
-of the transistor runs (records/model_cps.txt). The model has no voltage coefficient of the MIM
-capacitors and no signal-dependent switch charge, which may account for it.
+A0 is 78.0 dB above VCM and 76.5 dB below, Cin is 2.79 pF and
+2.36 pF, and the injected charge q_inj is 4.15 fC. The parameters are
+named in the design notes ("Model parameters"). In the CI run at tt the
+model's gain error is -0.082 % against the circuit's -0.081 %. On the core
+before the reset Miller bank, records/model_cps.txt found the circuit's gain
+error 0.007 % to 0.009 % more negative than the model's at both strays, a gap
+that the model does not explain.
 
 Typical curves
 --------------
@@ -257,8 +266,8 @@ Settling of a +2 pF and a -2 pF step into 35 pF at tt, from the CI run
 
 .. image:: figures/settling.png
 
-Noise per sample at the three corners, from the CI run (extracted core,
-estimate):
+Noise per sample at the three corners, from the CI run (an estimate, on the
+schematic core that the row is judged on and on the extracted core):
 
 .. image:: figures/noise.png
 
@@ -295,6 +304,10 @@ clock edges (a 10 us time constant) is part of the figures above. After
 power-up the charge drawn from VCM takes about four clock periods to
 recover, so discard the first four samples.
 
+The wells of the auto-zero switch's inner legs sit on VCM inside a deep
+n-well on VDD. Bring VCM up with VDD or after it, never more than a diode
+drop above VDD, to avoid forward-biasing that junction at power-up.
+
 Stray capacitance
 ~~~~~~~~~~~~~~~~~
 
@@ -327,21 +340,33 @@ are not part of this IP yet.
 What was not verified
 ---------------------
 
-- The noise row is not met (1 fF), and the noise figures are estimates.
+- The noise figures are estimates from .noise of held configurations. A
+  transient run with seeded channel noise checks them for the input pair and
+  mirror at tt only (records/noise_check.txt). No credit is taken for
+  correlated double sampling.
 - The core is extracted with capacitance only. Magic's rules count metal4
-  over metal3 under each MIM top plate, so the simulated Cref, Cf, Cos and
-  Cc are about 4.7 % above what the top plates give (design notes, "MIM
-  units extracted five percent large").
+  over metal3 under each MIM top plate as coupling between the plates. The
+  sign-off takes that count off Cos, Cc and the reset Miller bank, while
+  Cref and Cf keep theirs, about 4.7 % of each, which the decks add to the
+  die's Cref and to the gain's Cf (design notes, "MIM units extracted five
+  percent large").
+- Magic's extraction gives one terminal of each diffusion net with several
+  devices the whole net's junction area on top of the others' own, so
+  junction leakage and capacitance on such nets, N among them, are
+  overstated by up to 1.75 times in every extracted run (design notes,
+  "Leakage on N without the junction balance").
 - The bias cell, phase generator, drivers and top-level wiring are not
   drawn. They run as schematics with estimated wire loads.
 - Mismatch is sampled for the offset alone. The other rows run the nominal
   devices at the three corners, and the crossings of the corners only for
-  the block benches, startup and stability (records/crossings.txt).
-- The droop rests on the kit's junction models, in which a p+ balance device
-  on N cancels the excess n+ leakage of the auto-zero switch. Silicon with
-  another ratio of n+ to p+ leakage can droop more at 85 C.
+  the block benches, startup, stability and noise (records/crossings.txt).
+- The leakage on N follows the amplifier's input offset, because the
+  auto-zero switch's junctions on N sit at VCM. At ff_hot the hold with
+  stiff references droops by about 0.38 mV, and the droop row is met
+  because the references' recovery offsets part of it (records/droop.txt).
 - P1E and P1EB couple about 1 fF each to N and OUT in the extracted core,
-  above the 0.3 fF aimed at. The two nearly cancel and the offset row holds.
+  and P1 and P1B 1.3 fF each to OUT, above the 0.3 fF aimed at. Each phase
+  and its bar nearly cancel, and the offset row holds.
 - range_fsm is timed with the flow's nominal parasitics at the slow and fast
   Liberty corners. The Cf bank and its comparators are not built.
 - The model's drift record covers the typical process only.

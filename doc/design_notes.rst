@@ -246,10 +246,11 @@ design, in fC at the output referred through Cf:
      - 0.38
      - 0.34
 
-The schematic gave 0.85 fF at tt, 0.79 fF at ss_cold and 0.92 fF at ff_hot,
-and 0.97 fF at the crossing of fast devices with high passives at 85 C
-(ff_hot_rc_high), where the larger sense capacitance raises the kT/C of
-SENSE. What is left is close to a floor: the S_X term is the kT/C of
+The CI sign-off run gave 0.85 fF at tt, 0.79 fF at ss_cold and 0.91 fF at
+ff_hot on the schematic core, and 0.88, 0.82 and 0.96 fF on the extracted
+core. records/crossings.txt gives 0.97 fF at the crossing of fast devices
+with high passives at 85 C (ff_hot_rc_high), where the larger sense
+capacitance raises the kT/C of SENSE. What is left is close to a floor: the S_X term is the kT/C of
 SENSE itself, and the reset terms scale with 1/Cc of the reset loop, whose
 area is already 60 pF of MIM.
 
@@ -679,3 +680,14 @@ areas:
 After the change N has 11.6 um2 of each kind drawn and 20.3 um2 extracted,
 so the junction currents on N above and in records/droop.txt are about 1.75
 times what the drawn junctions leak.
+
+The shorter input pair (attempt 4 of "Noise above its budget") moved the
+amplifier's offset at ff_hot from -5.2 mV to -9.1 mV, and with it N - VCM.
+On the final core ``make droop-record`` gives 16.2 pA into N as extracted
+(9.9 pA n+ and 6.3 pA p+), a leakage part of about 0.71 mV over the hold,
+and 0.78 and 0.61 mV with the n+ or the p+ leakage on N doubled, above the
+0.5 mV row. The droop row itself holds at 0.338 mV (CI sign-off run),
+because the references' recovery offsets part of the leakage. The item stays
+in signoff/pending. Fewer or smaller inner legs, or a first stage whose
+systematic offset is nulled at ff_hot, would shrink it, and the extraction's
+junction areas overstate it by about 1.75 times.

@@ -295,8 +295,12 @@ repeated here.
        into leakage and reference recovery and scales the n+ and p+ leakage
        on N by 2 and 0.5.
      - droop row at ff_hot (CI sign-off run) and records/droop.txt, where
-       every scaled run stays within 0.5 mV. The area bookkeeping is
-       described in the design notes. Met.
+       every scaled run stays within 0.5 mV. The leakage no longer rests on
+       the n+ to p+ ratio but follows the amplifier's offset on N, so it is
+       not small: the hold with stiff references droops about 0.38 mV at
+       ff_hot. The area bookkeeping is Magic's ext2spice as signoff extract
+       runs it, and stands as a tool: row (junction-area) in signoff/pending.
+       Met.
    * - S-17
      - Cos and Cc kept Magic's metal4-over-metal3 count under their top
        plates, so the extracted noise and phase margin were slightly

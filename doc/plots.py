@@ -59,26 +59,34 @@ def settling(folder, label, netlist):
     print(f"plots: wrote {path}")
 
 
-def noise(folder, netlist):
+def noise(folder):
     corners = ("tt", "ss_cold", "ff_hot")
-    values = []
+    names = (("noise_ff", "schematic core (the row)"), ("noise_extracted_ff", "extracted core"))
+    values = {name: [] for name, _ in names}
     for corner in corners:
-        path = os.path.join(folder, corner, "run.log")
-        found = re.findall(r"^noise_ff\s*=\s*(\S+)$", open(path).read(), re.M)
-        if len(found) != 1:
-            sys.exit(f"plots: {len(found)} noise_ff lines in {path}")
-        values.append(float(found[0]))
+        path = os.path.join(folder, corner, "command.log")
+        text = open(path).read()
+        for name, _ in names:
+            found = re.findall(rf"^{name}\s*=\s*(\S+)$", text, re.M)
+            if len(found) != 1:
+                sys.exit(f"plots: {len(found)} {name} lines in {path}")
+            values[name].append(float(found[0]))
 
-    # bars against the limit
-    figure, axis = plt.subplots(figsize=(5, 3.2))
-    axis.bar(corners, values, color="tab:blue")
+    # bars against the limit, the row's figure first
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    width = 0.38
+    for offset, (name, label) in zip((-width / 2, width / 2), names):
+        places = [index + offset for index in range(len(corners))]
+        axis.bar(places, values[name], width, label=label)
+        for place, value in zip(places, values[name]):
+            axis.text(place, value + 0.02, f"{value:.2f}", ha="center", fontsize=8)
     axis.axhline(1.0, color="tab:red", linestyle="--", label="limit 1 fF")
-    for index, value in enumerate(values):
-        axis.text(index, value + 0.02, f"{value:.2f}", ha="center")
+    axis.set_xticks(range(len(corners)))
+    axis.set_xticklabels(corners)
     axis.set_ylabel("input-referred noise (fF rms)")
-    axis.set_title(f"Noise per sample, estimate, {netlist}")
+    axis.set_title("Noise per sample, estimate from .noise")
     axis.set_ylim(0, 1.3)
-    axis.legend(loc="lower right")
+    axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     path = os.path.join(OUT, "noise.png")
     figure.savefig(path, dpi=90)
@@ -92,7 +100,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     transfer(transfer_run, os.path.basename(transfer_run.rstrip("/")), netlist)
     settling(settling_run, os.path.basename(settling_run.rstrip("/")), netlist)
-    noise(noise_runs, netlist)
+    noise(noise_runs)
 
 
 if __name__ == "__main__":

@@ -34,39 +34,46 @@ changes from the published 3 um design are in the port note
     core:  SENSE -S_X(P1)- VCM        SENSE =Cos= N -> OTA(-), OTA(+) = VCM
            N -S_AZ(P1E)- OUT          SENSE =Cf= P,  P -S_P(P1)- VCM,  P -S_FB(P2)- OUT
            SENSE =Cref= REFD          S_AZ is a T-switch whose middle node goes to VCM when open
+    ota:   30 pF of Cc, and in reset (P1) 30 pF more of Miller capacitance and a 65 pF load on OUT
 
 ## Results
 
 Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
-commit 23ad00d with an empty HOME, on 2026-12-25. The whole-circuit rows run
+commit CICOMMIT with an empty HOME, on 2026-12-25. The whole-circuit rows run
 on the extracted core (capacitance only) with the bias, phase generator and
 drivers as schematics. signoff words such a row "met on the schematic",
 because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
-samples. Noise is an estimate from .noise of three held configurations plus
-sampled kT/C, because ngspice has no periodic noise analysis and its devices
-are silent in transient. The datasheet (doc/datasheet.rst) adds the corners
-that the rows leave out and the model's records.
+samples. Noise is an estimate from .noise of three held configurations, with
+the charge that each switch opening freezes on the N and SENSE islands
+referred to the input by the charge balance of integrate, on the schematic
+core as the specification states. The bench prints the extracted core's
+figure beside it (0.88, 0.82 and 0.96 fF). ngspice has no periodic noise
+analysis and its devices are silent in transient, so records/noise_check.txt
+checks the estimate with a transient run of seeded sources. The datasheet
+(doc/datasheet.rst) adds the corners that the rows leave out and the model's
+records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.047 % | | | met |
-| function, gain error | -1 % to 1 % | -0.047 % | -0.049 % | -0.064 % | met |
-| offset | -2 mV to 2 mV | 0.83 mV | 0.52 mV | 1.31 mV | met |
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.081 % | | | met |
+| function, gain error | -1 % to 1 % | -0.081 % | -0.085 % | -0.107 % | met |
+| offset | -2 mV to 2 mV | 1.10 mV | 0.74 mV | 1.54 mV | met |
 | offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
-| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.011 mV | 0.006 mV | 0.016 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.64 us | 2.12 us | 1.47 us | met |
-| noise, input-referred per sample (estimate) | at most 1 fF | 1.03 fF | 0.92 fF | 1.13 fF | not met after three attempts, on signoff/pending |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.008 mV | 0.008 mV | 0.022 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.47 us | 1.94 us | 1.31 us | met |
+| noise, input-referred per sample (estimate, schematic) | at most 1 fF | 0.85 fF | 0.79 fF | 0.91 fF | met |
 | noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
-| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.116 mV | met |
+| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.338 mV | met |
 | supply_current, mean VDD current | at most 400 uA | 364 uA | | | met |
-| stability, worse of the reset and integrate loops | at least 60 deg | 72.5 deg | 70.2 deg | 74.6 deg | met |
-| startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.4 and 8.8 us | 1.4 and 7.3 us | met |
-| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.060 mV | | | met |
+| stability, worse of the reset and integrate loops | at least 60 deg | 85.5 deg | 83.4 deg | 90.2 deg | met |
+| startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.2 and 8.8 us | 1.4 and 7.3 us | met |
+| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.047 mV | | | met |
 | logic_bench, failed checks of the range_fsm testbench | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_routing, violations after detailed routing | 0 | 0 | | | met |
 | flow_setup, worst setup slack at slow and fast with 5 % derate | at least 0 ns | 1995.6 ns | | | met |
 | flow_hold, worst hold slack at slow and fast with 5 % derate | at least 0 ns | 0.316 ns | | | met |
+| phase_order, DRV rises after S_X and S_AZ have closed (own row) | at least 5 ns | 10.5 ns | 15.5 ns | 8.2 ns | met |
 
 The logic and flow rows have no analog corner. They are printed under tt.
 
@@ -74,24 +81,36 @@ The drawn core has its own configuration, signoff/core.toml, which ended in
 SIGNOFF PASS in the same run: zero DRC errors in Magic's full rules and in
 the kit's KLayout deck, an LVS match, capacitance extraction, and the
 settling of the core alone with phases through real edges (core_settling,
-at most 2.5 us) at 1.67 us at tt, 1.51 us at ss_cold and 1.82 us at ff_hot
+at most 2.5 us) at 1.49 us at tt, 1.38 us at ss_cold and 1.58 us at ff_hot
 on the extracted core.
 
 The four planted faults were caught in that run: the disconnected bias
 start-up branch (startup row), the bias resistor at half its length (supply
 row, with the model's parameters moving as records/model_fault.txt shows),
 the range_fsm register clocked on the wrong edge (logic_bench row), and a
-Cf/Cref interleave slip in the layout script (LVS). Rows not met are listed
-in signoff/pending, which CI prints. Among them, the coupling from P1E and
-P1EB to N and OUT in the extracted core is over the 0.3 fF aimed at
-(records/coupling.txt), although the two phases nearly cancel and the offset
-row holds.
+Cf/Cref interleave slip in the layout script (LVS). Items not met are listed
+in signoff/pending, which CI prints:
 
-The extracted Cf and Cref carry about 245 fF of wiring each, nearly all of it
-metal4 over metal3 under the MIM top plates, which Magic's rules count
-although the top plate shields it. The whole-circuit decks set the die and
-the ideal gain from Cref and Cf as built (design notes, "MIM units extracted
-five percent large").
+- The coupling from P1E and P1EB to N and OUT, and from P1 and P1B to OUT,
+  is over the 0.3 fF aimed at in the extracted core (records/coupling.txt),
+  although each phase and its bar nearly cancel and the offset row holds.
+- The droop row is met, but with the auto-zero switch's junctions on N now
+  biased only by the amplifier's offset (-9 mV at ff_hot), the hold with
+  stiff references droops 0.71 mV at ff_hot, and the runs that double the
+  n+ or p+ leakage on N reach 0.78 and 0.61 mV (records/droop.txt). The
+  droop row is met because the references' recovery offsets part of the
+  leakage.
+- Magic's extraction overstates the junction areas of nets with several
+  devices (a tool: row).
+
+Magic's rules count the metal4 over metal3 under each MIM top plate as
+coupling between the plates, although the top plate shields it. The sign-off
+simulates the project's own extraction (build/core_extracted.spice, made by
+`make build/core_as_built.spice`), in which layout/as_built.py takes that
+count off Cos, Cc and the reset Miller bank, so that no row gains from it.
+Cref and Cf keep their 245 fF each, and the whole-circuit decks set the die
+and the ideal gain from Cref and Cf as built (design notes, "MIM units
+extracted five percent large").
 
 ## Getting started
 
@@ -140,9 +159,9 @@ failed is on the pending list, which is not a sign-off.
 | Block | File | Content |
 |---|---|---|
 | bias | cells/bias.sch | Beta multiplier with a start-up branch, res_high_po resistor, 40 uA reference |
-| ota | cells/ota.sch | Two-stage Miller OTA, pfet_01v8_lvt input pair, nfet_01v8_lvt mirror, 30 pF MIM Cc with a res_high_po nulling resistor |
+| ota | cells/ota.sch | Two-stage Miller OTA, pfet_01v8_lvt input pair of W = 200, L = 1, nfet_01v8_lvt mirror, 30 pF MIM Cc with a res_high_po nulling resistor, and for the reset phase a 30 pF Miller bank and a 65 pF LVT gate load on OUT, each switched in with P1 |
 | tgate, tgate_lvt | cells/tgate.sch, cells/tgate_lvt.sch | Transmission gates with half-size dummies, the LVT one is S_FB |
-| core | cells/core.sch (generated by cells/gen_core.py), layout/core.tcl and layout/ota.tcl | OTA, S_X, S_AZ, S_P, S_FB, Cos (25 x 1 pF), Cf and Cref (20 x 0.25 pF each), 30 dummy units, a p+ leakage balance device on N |
+| core | cells/core.sch (generated by cells/gen_core.py), layout/core.tcl and layout/ota.tcl | OTA, S_X, S_AZ, S_P, S_FB, Cos (25 x 1 pF), Cf and Cref (20 x 0.25 pF each), 30 dummy units. The inner S_AZ legs have their wells on VCM, the NMOS in an isolated p-well |
 | phasegen | cells/phasegen.sch | Non-overlapping phase generator from CLK, cross-coupled NOR with delay chains |
 | driver | cells/driver.sch | Inverter supplied from VREFP with an LVT pull-up, so its output swings 0 to VREFP |
 | readout | spice/readout.spice | Top level, pins VDD VSS VCM VREFP CLK EXC SENSE OUT |
@@ -159,65 +178,78 @@ CLK high is reset (phase 1) and CLK low is integrate (phase 2). In reset
 the OTA is a unity-gain follower, Cos stores its offset, and SENSE and P sit
 at VCM. When CLK falls, P1E opens S_AZ first, and P1 opens S_X and S_P six
 or more SENSE time constants later (93 ns at tt, records/blocks.txt), so that the noise frozen on
-Cos and on SENSE is independent. After a non-overlap gap P2 closes S_FB, and
-20 ns or more later DRV falls, which takes EXC to 0 and REFD to VREFP. The
-loop then holds SENSE at VCM and moves VP (Cx - Cref) onto Cf. A hold is
-phase 2 with CLK held low.
+Cos and on SENSE is independent. P1 also releases the reset Miller bank and
+the reset load. After a non-overlap gap P2 closes S_FB, and 20 ns or more
+later DRV falls, which takes EXC to 0 and REFD to VREFP. The loop then holds
+SENSE at VCM and moves VP (Cx - Cref) onto Cf. When CLK rises, DRV returns
+only after P1 and P1E have closed S_X and S_AZ (8 ns or more, phase_order
+row). A hold is phase 2 with CLK held low.
 
 ## Layout
 
 The core is drawn by layout/core.tcl and layout/ota.tcl from the kit's
 device generators and built by `make layout`. The OTA (top) has its input
-pair in two cross-coupled rows with end dummies inside a guard ring, an
-interdigitated mirror with its own ring, and Cc as a 6 x 5 array. Below it,
-Cos is a 5 x 5 array, and Cf and Cref are interleaved in one 8 x 5 array
-with a common centroid inside a ring of 30 dummy units. The switches stand
-in one column, with each phase beside its bar between VSS shields. The core
-is 305.8 um by 539.3 um (0.165 mm2). That is more than the 0.1 mm2 estimated for it, because the arrays, the switch column and the OTA stand apart with room between them and have not been compacted. The picture is drawn from build/core.gds by `make
-layout-png` (records/layout_png.txt).
+pair as a cross-coupled quad with end dummies inside a guard ring, an
+interdigitated mirror with its own ring, Cc as a 6 x 5 array and the reset
+Miller bank as a second 6 x 5 array above it, and the reset load (five rows
+of LVT gate in an n-well of their own) with its four switches to the left.
+Below it, Cos is a 5 x 5 array, and Cf and Cref are interleaved in one 8 x 5
+array with a common centroid inside a ring of 30 dummy units. The switches
+stand in one column, with each phase beside its bar between VSS shields, and
+the inner S_AZ legs have a deep n-well under their NMOS and an n-well of
+their own on VCM for their PMOS. The core is 327.5 um by 663.3 um
+(0.217 mm2). That is more than the 0.1 mm2 estimated for it, because the
+reset Miller bank adds 30 pF of MIM, and the arrays, the switch column and
+the OTA stand apart with room between them and have not been compacted. The
+picture is drawn from build/core.gds by `make layout-png`
+(records/layout_png.txt).
 
 ![Drawn core](doc/figures/core_layout.png)
 
 ## Curves
 
-The three plots are from the extracted core, from the transfer, settling and
-noise run folders of the CI sign-off run named in the results, drawn by `make
+The three plots are from the transfer, settling and noise run folders of the
+CI sign-off run named in the results, on the extracted core (the noise also
+on the schematic core), drawn by `make
 plots` (records/plots.txt). The datasheet adds the model's curves.
 
 ![Transfer at tt: VOUT against Cx - Cref, and the INL from the least-squares line](doc/figures/transfer.png)
 
 ![Settling at tt: VOUT in the integrate phase for +2 pF and -2 pF into 35 pF](doc/figures/settling.png)
 
-![Noise per sample at the three corners, an estimate, against the 1 fF limit](doc/figures/noise.png)
+![Noise per sample at the three corners, an estimate on the schematic and the extracted core, against the 1 fF limit](doc/figures/noise.png)
 
 ## Records
 
 Figures that CI does not make come from make targets that write a record
 under records/, naming the command, the date and the commit, failures too.
-The block, crossing, case, noise-budget and offset-split records run on the
-schematic netlists, the corner and model records on the extracted core, and
-the coupling and MIM unit records on the layout.
+The block, crossing, case, noise-budget, noise-check and offset-split records
+run on the schematic netlists, the corner, droop and model records on the
+extracted core, and the coupling and MIM unit records on the layout.
 
 | Target | Record | What it holds |
 |---|---|---|
 | make blocks | records/blocks.txt | OTA gain, bandwidth, D1 and tail, S_FB resistance, driver edges, phase timing and the P1E lead against R_SX C_SENSE, at the three corners |
-| make crossings | records/crossings.txt | the shortest bench of each block, startup and stability at four crossings of the specification's ranges |
+| make crossings | records/crossings.txt | the shortest bench of each block, startup, stability and noise at four crossings of the specification's ranges |
 | make cases | records/cases.txt | the transfer with a nominal 5 pF die at both cap corners |
-| make noise-budget | records/noise_budget.txt | the noise of each held configuration by contributor |
+| make noise-budget | records/noise_budget.txt | the noise bench's table by contributor at the three corners |
+| make noise-check | records/noise_check.txt | a transient run of the whole readout with seeded channel noise at the input pair and mirror, against the noise bench's estimate for the same sources |
+| make droop-record | records/droop.txt | the droop split into leakage and reference recovery, and the hold with the n+ and p+ leakage on N each doubled and halved |
 | make offset-split | records/offset_split.txt | the nominal offset with each switch group made charge-free in turn |
 | make coupling | records/coupling.txt | the coupling from each phase net to N, SENSE and OUT in the extracted core |
-| make mim-unit | records/mim_unit.txt | one MIM unit of each size extracted alone |
+| make mim-unit | records/mim_unit.txt | one MIM unit of each size extracted alone, whose count between the plates layout/as_built.py takes off Cos and the Miller arrays |
 | make corners | records/corners.txt | droop and supply current at the three corners, where the rows judge one |
 | make model-records | records/model_linearity.txt, records/model_cps.txt, records/model_drift.txt, records/model_fault.txt | the model's 1000-point linearity, its gain error against the stray on SENSE beside transistor runs at 0 and 20 pF, its drift over -20 C to 85 C from parameters simulated at each temperature, and its parameters with the bias fault |
 | make plots | records/plots.txt | where the transfer, settling and noise plots came from |
 
-At the four crossings every block works, and the startup and stability
-benches hold their rows. The reset-loop margin of the OTA block bench, whose
-load is a 250 ohm and 25 pF stand-in, falls to 59.5 deg at ss with res and
-cap low. The whole-circuit stability bench gives 63.4 deg there, above the
-60 deg of the row. The OTA's least gain over 0.15 V to 1.15 V at ff_hot is
-69.2 dB, just under the 70 dB of its budget, and the INL row that the budget
-serves is met with a wide margin.
+At the four crossings every block works, and the startup, stability and
+noise benches hold their rows: the noise is 0.97 fF at most, at fast devices
+with high passives and 85 C, where the larger sense capacitance raises the
+kT/C of SENSE, and the worse loop keeps 80.5 deg. DRV returns 8.2 ns or more
+after S_X and S_AZ have closed. The OTA's least gain over 0.15 V to 1.15 V
+is 63.0 dB at ff_hot and 65.1 dB at fast and hot with 1.62 V, under the
+70 dB of its budget since the input pair was shortened to L = 1, and the INL
+row that the budget serves is met with a wide margin.
 
 ## Run time
 
