@@ -17,7 +17,7 @@ trim. The IP runs from one 1.8 V supply and a 100 kHz clock, and its drawn
 core takes 0.217 mm2.
 
 Every figure below names the run that made it. "CI" is the sign-off run of
-``.ci/run`` on a clean clone of commit 23ad00d (README, Results), in which
+``.ci/run`` on a clean clone of commit 9e28fbc (README, Results), in which
 the whole circuit runs with the extracted core (capacitance only) and the
 bias, phase generator and drivers as schematics. "Record" is a file under
 records/ written by a make target, and "model" is the Python model fitted to
@@ -119,9 +119,9 @@ for the offset over 30 mismatch samples at each corner.
      - CI, noise, schematic core (extracted core 0.82, 0.88, 0.96)
    * - Droop
      - full-scale output, 100 us hold, both signs
-     - 0.116
-     - 0.133
-     - 0.133
+     - 0.117
+     - 0.117
+     - 0.338
      - mV
      - records/corners.txt, extracted core
    * - Supply current
@@ -177,8 +177,9 @@ readout with seeded channel noise (records/noise_check.txt). The reset
 Miller bank and reset load, switched in during reset only, set most of the
 margin (design notes, "Noise above its budget").
 
-The droop is set at ff_hot by junction leakage on N and SENSE and at the
-other corners by the references' recovery from the integrate edge. The
+The droop is set at ff_hot by junction leakage on N and SENSE, partly
+offset by the references' recovery from the integrate edge, and at the other
+corners by that recovery alone (records/droop.txt splits the two). The
 supply current is specified at tt only, and the fast corner at 1.98 V draws
 more.
 

@@ -206,9 +206,8 @@ deck:
   second stage's and the nulling resistor's noise that passes the reset loop
   past its unity-gain frequency.
 
-Budget of attempt 4 at ff_hot, schematic, from ``signoff sim
-signoff/readout.toml noise --corner ff_hot --schematic`` on a copy of the
-design, in fC at the output referred through Cf:
+Budget of attempt 4 at ff_hot on the schematic (``make noise-budget``,
+records/noise_budget.txt), in fC at the output referred through Cf:
 
 .. list-table::
    :header-rows: 1

@@ -294,13 +294,14 @@ repeated here.
        the balance device is gone. ``make droop-record`` splits the droop
        into leakage and reference recovery and scales the n+ and p+ leakage
        on N by 2 and 0.5.
-     - droop row at ff_hot (CI sign-off run) and records/droop.txt, where
-       every scaled run stays within 0.5 mV. The leakage no longer rests on
-       the n+ to p+ ratio but follows the amplifier's offset on N, so it is
-       not small: the hold with stiff references droops about 0.38 mV at
-       ff_hot. The area bookkeeping is Magic's ext2spice as signoff extract
-       runs it, and stands as a tool: row (junction-area) in signoff/pending.
-       Met.
+     - droop row at ff_hot (CI sign-off run, met) and records/droop.txt.
+       The leakage no longer rests on the n+ to p+ ratio but follows the
+       amplifier's offset on N, which the shorter input pair raised to
+       -9.1 mV at ff_hot, so it is not small: the leakage part and the runs
+       with the n+ or p+ leakage on N doubled exceed 0.5 mV. Not met after
+       one recorded attempt, listed in signoff/pending (droop-leakage). The
+       area bookkeeping is Magic's ext2spice as signoff extract runs it, and
+       stands as a tool: row (junction-area) in signoff/pending.
    * - S-17
      - Cos and Cc kept Magic's metal4-over-metal3 count under their top
        plates, so the extracted noise and phase margin were slightly

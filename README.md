@@ -39,7 +39,7 @@ changes from the published 3 um design are in the port note
 ## Results
 
 Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
-commit CICOMMIT with an empty HOME, on 2026-12-25. The whole-circuit rows run
+commit 9e28fbc with an empty HOME, on 2026-12-25. The whole-circuit rows run
 on the extracted core (capacitance only) with the bias, phase generator and
 drivers as schematics. signoff words such a row "met on the schematic",
 because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
@@ -147,7 +147,7 @@ measurement scripts and the model (a few seconds), type
 test (a second), and `make flow` takes range_fsm through the OpenROAD flow
 (about a minute and a half).
 
-CI (`.ci/run`, about 20 minutes on eight cores) checks that every tool it uses is installed, installs the Python
+CI (`.ci/run`, about 30 minutes on eight cores) checks that every tool it uses is installed, installs the Python
 packages, builds the netlists, draws and extracts the core, runs `make test`,
 runs `signoff run` whole on every configuration in signoff/ and prints
 signoff/pending. A configuration is signed off only when the last line of
@@ -253,14 +253,14 @@ row that the budget serves is met with a wide margin.
 
 ## Run time
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, including
-the package installation, the netlist build, the layout and its extraction,
-the unit tests and `signoff run` of both configurations with every corner,
-30 mismatch samples per corner, the model, the logic bench, the OpenROAD
-flow and the four planted faults) took 19 min 49 s of wall time and 140 min
-of CPU time on this 8-core machine on 2026-12-25. A second run on a clean
-clone of commit e31ca1d, which changed only the datasheet, gave the same
-figures in 18 min 8 s of wall time and 126 min of CPU time.
+The whole CI run (`.ci/run` on a clean clone of commit 9e28fbc with an
+empty HOME, including the package installation, the netlist build, the
+layout and its extraction, the unit tests and `signoff run` of both
+configurations with every corner, 30 mismatch samples per corner, the model,
+the logic bench, the OpenROAD flow and the four planted faults) took
+29 min 4 s of wall time and 187 min of CPU time on this 8-core machine on
+2026-12-25, while one record target ran beside it on a single core. Both
+configurations ended in SIGNOFF PASS.
 
 One whole-circuit clock period (10 us) with the extracted core takes about
 12 s of CPU time in ngspice 45 on one thread. The model bench runs its
