@@ -365,15 +365,20 @@ build/core_extracted.spice, which the signoff configurations name with
 ``extracted``. ``make build/core_as_built.spice`` extracts the core with
 ``signoff extract``, extracts one unit of each size alone from
 layout/mim_unit.tcl, and layout/as_built.py takes the unit's count times the
-number of units off the wiring between the two plates of every MIM array
-(Cref, Cf, Cos, Cc and the reset Miller bank). What is left is real wiring
-and stays in the netlist. It is 16 to 17 fF for Cref and Cf and under 0.1 pF
-for Cos and Cc on the drawn core, and the fixture still adds the Cref and Cf
-part to the die's Cref and to the gain's Cf, because the system calibrates
-the absolute Cref. signoff checks that this netlist matches the schematic and
-holds at least half of Magic's capacitance. Note that 5.5 fF of
-SENSE-to-REFD wiring left out of the die's Cref would read as 1 mV of
-offset.
+number of units off the wiring between the plates of Cos, Cc and the reset
+Miller bank. What is left is real wiring and stays in the netlist, under
+0.1 pF for each of them on the drawn core. signoff requires that this
+netlist match the schematic and hold at least half of Magic's capacitance.
+The first version took the count off Cref and Cf as well, and with the
+reset Miller bank drawn the netlist held 3.9 pF of Magic's 8.1 pF, so
+signoff refused it. Cref and Cf therefore keep their whole 245 fF, and the
+fixture still adds it to the die's Cref and to the gain's Cf, because the
+system calibrates the absolute Cref. Note that 5.5 fF of SENSE-to-REFD wiring
+left out of the die's Cref would read as 1 mV of offset.
+
+With ``extracted`` set, ``signoff extract`` stops when that file does not
+exist yet, so the Makefile calls it with ``-D extracted=`` (the path is a
+[vars] entry) to have Magic's own netlist written first.
 
 GDS written after a DRC style change loses the resistor marker
 --------------------------------------------------------------
@@ -690,3 +695,22 @@ because the references' recovery offsets part of the leakage. The item stays
 in signoff/pending. Fewer or smaller inner legs, or a first stage whose
 systematic offset is nulled at ff_hot, would shrink it, and the extraction's
 junction areas overstate it by about 1.75 times.
+
+Held decks without an operating point
+-------------------------------------
+
+The reset Miller bank (ZR) and the reset load (LR) float in integrate, which
+is intended: they keep their reset voltages. In the held integrate decks they
+left ngspice without a clean operating point. The model bench needed gmin
+stepping at its tight tolerances, which its log check counts as a failure,
+and at slow devices with low passives the stability and noise benches put OUT
+0.8 V away from VCM. The held decks now tie ZR to Z and LR to OUT for the
+operating point (records/crossings.txt runs at every crossing).
+
+The first CI run of the new core then failed the stability row at ff_hot on
+its own guard: OUT sat 25 mV from VCM in the held integrate deck, more than
+the 20 mV allowed. The leakage into N, 16 pA as extracted, flows through the
+1 Gohm DC path from OUT to N. The stability bench now uses 100 Mohm, which
+leaves the loop at its crossover alone. The noise bench keeps 1 Gohm, because
+that path closes a loop of its own with S_AZ open and a smaller resistor
+moves it up into the noise band, and it allows 50 mV instead.
