@@ -5,11 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	--tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -q -x -n -s -o build
 
-CELLS := bias ota tgate tgate_lvt driver phasegen core
+CELLS := bias ota tgate tgate_lvt nswitch driver phasegen core
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test transfer logic flow model model-records corners blocks cases crossings noise-budget offset-split droop-record plots clean
+.PHONY: all netlists test transfer logic flow model model-records corners blocks cases crossings noise-budget offset-split droop-record power-up ota-skew plots clean
 
 all: netlists
 
@@ -32,7 +32,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym) | build
 	@! grep -niE 'error|unconnected' build/$*.xschem.log || { echo "xschem complained about $*"; exit 1; }
 
 # The core netlist carries its children, so it is rebuilt when one changes.
-build/core.spice: cells/ota.sch cells/tgate.sch cells/tgate_lvt.sch
+build/core.spice: cells/ota.sch cells/tgate.sch cells/tgate_lvt.sch cells/nswitch.sch
 
 build:
 	mkdir -p build
@@ -74,6 +74,13 @@ CORNERS := tt ss_cold ff_hot
 blocks: netlists
 	@$(RECORD) --record records/blocks.txt --title "Block benches" --command "make blocks" \
 	  --work build/blocks $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),benches/blocks.toml:$(bench):$(corner)))
+
+# Amplifier offset as a follower at the corners and the process skews at 85 C
+SKEWS := fs_hot_1v98 fs_hot_1v62 sf_hot_1v98 sf_hot_1v62
+ota-skew: netlists
+	@$(RECORD) --record records/ota_skew.txt --title "Amplifier offset at the process skews" \
+	  --command "make ota-skew" --work build/ota_skew \
+	  $(foreach corner,$(CORNERS) $(SKEWS),benches/blocks.toml:ota_offset:$(corner))
 
 # Droop and supply current, which the rows judge at one corner, at all three
 # for the datasheet
@@ -123,10 +130,17 @@ offset-split: netlists
 # the junction currents on N and SENSE, and the n+ and p+ leakage on N each
 # scaled by 2 and by 0.5
 droop-record: netlists build/core_as_built.spice
-	@$(RECORD) --record records/droop.txt --title "Droop split by cause" \
+	@$(RECORD) --record records/droop.txt --title "Droop at the process skews, with the leakage on N scaled and with mismatch" \
 	  --command "make droop-record" --work build/droop_record \
-	  $(foreach corner,tt ff_hot,benches/droop_record.toml:droop_split:$(corner)) \
-	  benches/droop_record.toml:droop_leakage:ff_hot
+	  $(foreach corner,tt ff_hot fs_hot_1v98 fs_hot_1v62 sf_hot_1v98 sf_hot_1v62,benches/droop_record.toml:droop:$(corner)) \
+	  $(foreach corner,ff_hot fs_hot_1v98,benches/droop_record.toml:droop_mismatch:$(corner)) \
+	  $(foreach corner,ff_hot fs_hot_1v98,benches/droop_record.toml:droop_leakage:$(corner))
+
+# Power-up with the clock running from the start: samples to discard
+power-up: netlists build/core_as_built.spice
+	@$(RECORD) --record records/power_up.txt --title "Power-up with the clock running" \
+	  --command "make power-up" --work build/power_up --attach power_up.txt \
+	  $(foreach corner,tt ss_cold ff_hot,benches/power_up.toml:power_up:$(corner))
 
 # README and datasheet plots from the folders of the last whole sign-off run, with a record
 # of where they came from

@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 SOURCE = ROOT / "benches" / "droop.spice"
-HOLD = (49.99e-6, 149.99e-6)
+SCHEMATIC = ROOT / "build" / "core.spice"
+HOLD = (199.99e-6, 299.99e-6)
 ROW_MV = 0.5
 TEST_A = 10e-12
 SIGNS = {"pos": "2e-12", "neg": "-2e-12"}
@@ -20,6 +21,7 @@ SCALES = [("nplus", 2.0), ("nplus", 0.5), ("pplus", 2.0), ("pplus", 0.5)]
 NODES = {"n": "xdut.xcore.n", "sense": "sense"}
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.I)
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+PARAMETER = re.compile(r"(\w+)=(?:'([^']*)'|(\S+))")
 FAILED = re.compile(r"^\s*error|simulation interrupted|aborted|timestep too small", re.I | re.M)
 
 
@@ -72,6 +74,67 @@ def core_junctions(netlist):
     return junctions
 
 
+def joined_lines(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def drawn_areas(netlist, net):
+    """n+ and p+ area on a core net from the schematic's ad and as, through one level of cells."""
+    cells = {}
+    name = None
+    for line in joined_lines(netlist):
+        # xschem writes the top cell's own .subckt and .ends as comments
+        words = (line[2:] if line.lower().startswith(("**.subckt", "**.ends")) else line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells[name] = {"pins": [word.lower() for word in words[2:]], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name]["lines"].append(words)
+    if "core" not in cells:
+        fail(f"no .subckt core in {netlist}")
+
+    def device_area(words, pins):
+        area = {"nplus": 0.0, "pplus": 0.0}
+        params = {key: quoted or plain for key, quoted, plain
+                  in PARAMETER.findall(" ".join(words[6:]))}
+        kind = "nplus" if "nfet" in words[5].lower() else "pplus"
+        values = {"W": number(params.get("W", "0")), "nf": number(params.get("nf", "1"))}
+        for terminal, key in ((words[1], "ad"), (words[3], "as")):
+            if terminal.lower() in pins:
+                formula = params.get(key, "0")
+                try:
+                    area[kind] += float(eval(formula, {"int": int, "__builtins__": {}}, values))
+                except (NameError, SyntaxError, TypeError, ZeroDivisionError) as error:
+                    fail(f"cannot evaluate {key}={formula}: {error}")
+        return area
+
+    total = {"nplus": 0.0, "pplus": 0.0}
+    for words in cells["core"]["lines"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        child = words[-1].lower()
+        if child in cells:
+            pins = {pin for pin, node in zip(cells[child]["pins"], words[1:-1]) if node.lower() == net}
+            for inner in cells[child]["lines"]:
+                if pins and len(inner) > 5 and "fet" in inner[5].lower():
+                    for kind, value in device_area(inner, pins).items():
+                        total[kind] += value
+        elif len(words) > 5 and "fet" in words[5].lower():
+            for kind, value in device_area(words, {net}).items():
+                total[kind] += value
+    return total
+
+
 def circuit():
     """The droop bench without its control block, with absolute includes."""
     lines = SOURCE.read_text().splitlines()
@@ -91,9 +154,9 @@ def hold(label, sign, extra=None, data=None):
     lines = [f"alterparam dc_f = {SIGNS[sign]}", "reset"]
     for source, amps in (extra or {}).items():
         lines.append(f"alter {source} dc = {amps:.6e}")
-    lines.append("tran 20n 149.99u 49u 50n")
-    lines.append(f"meas tran start_{label} find v(out) at=49.99u")
-    lines.append(f"meas tran end_{label} find v(out) at=149.99u")
+    lines.append("tran 20n 299.99u 199u 0.5u")
+    lines.append(f"meas tran start_{label} find v(out) at=199.99u")
+    lines.append(f"meas tran end_{label} find v(out) at=299.99u")
     if data:
         lines.append(f"wrdata {data[0]} {' '.join(data[1])}")
     return lines
@@ -164,6 +227,9 @@ def main():
             found = [j for j in junctions if j["net"] == net and j["kind"] == kind]
             print(f"droop_leakage: {len(found)} {kind} junctions on {net.upper()}, "
                   f"{sum(j['area'] for j in found):.4g} um2 as extracted", flush=True)
+    drawn = drawn_areas(SCHEMATIC, "n")
+    print(f"droop_leakage: {drawn['nplus']:.4g} um2 n+ and {drawn['pplus']:.4g} um2 p+ on N as drawn "
+          f"(schematic ad and as)", flush=True)
     vectors = ["v(out)", "v(vcm)", f"v({NODES['n']})", f"v({NODES['sense']})"]
     vectors += [j["current"] for j in junctions] + [j["conductance"] for j in junctions]
 
@@ -217,6 +283,8 @@ def main():
     # Print the figures
     figures = {
         "droop_mv": max(abs(change[sign]) for sign in SIGNS),
+        "n_nplus_drawn_um2": drawn["nplus"],
+        "n_pplus_drawn_um2": drawn["pplus"],
         "change_pos_mv": change["pos"],
         "change_neg_mv": change["neg"],
         "n_minus_vcm_mv": 1000 * currents[("pos", "offset")],

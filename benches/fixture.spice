@@ -13,15 +13,18 @@
 * floating nodes, as much as their junction leakage at ff_hot.
 .options gmin=1e-15
 
-* supply ramped from zero
+* supply ramped from zero, and the references with it
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 
-* system references through their decoupling
-Vcm_ref vcm_src 0 {0.6 + 0}
+* System references through their decoupling. Their 10 us time constant sets
+* the start of every clocked bench: CLK holds reset until 105 us, so that VCM
+* and VREFP sit within 5 uV of their final values by the end of the fourth
+* integrate at 139.99 us.
+Vcm_ref vcm_src 0 pwl(0 0 1u {0.6 + 0})
 Rcm_ref vcm_src vcm 100
 Ccm_ref vcm 0 100n
-Vp_ref vrefp_src 0 {0.9 + 0}
+Vp_ref vrefp_src 0 pwl(0 0 1u {0.9 + 0})
 Rp_ref vrefp_src vrefp 100
 Cp_ref vrefp 0 100n
 

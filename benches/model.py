@@ -23,11 +23,11 @@ UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 
 VALUE = re.compile(r"^([+-]?[0-9.]+(?:e[+-]?[0-9]+)?)([fpnuma]?)$", re.I)
 NUMBER = r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)"
 
-# S_AZ opens about 20 ns after CLK falls at 45 us, and the sample is taken at 49.99 us.
+# S_AZ opens about 20 ns after CLK falls at 145 us, and the sample is taken at 149.99 us.
 T_INT_S = 4.97e-6
-SAMPLE_S = 49.99e-6
-HOLD_MID_S = 99.99e-6
-HOLD_END_S = 149.99e-6
+SAMPLE_S = 149.99e-6
+HOLD_MID_S = 199.99e-6
+HOLD_END_S = 249.99e-6
 
 # unit capacitors of the core: count and drawn side in um
 UNIT_COUNTS = {"cref": (20, 11.03), "cf": (20, 11.03), "cos": (25, 22.21)}
@@ -53,17 +53,18 @@ Rclk clk_src clk 50
 .control
 set num_threads=1
 save out
-tran 20n {stop} {start}
+tran 20n {stop} {start} 0.5u
 meas tran vout_sample find v(out) at={sample}
 {more}
 .endc
 .end
 """
 
-# five clocked periods, sampled at the end of the fifth integrate phase
-CLOCKED = "pulse({vdd} 0 5u 5n 5n 4.995u 10u)"
+# reset held while the references settle, then five clocked periods, sampled at
+# the end of the fifth integrate phase
+CLOCKED = "pulse({vdd} 0 105u 5n 5n 4.995u 10u)"
 # reset held while the references settle, then one integrate phase, held on
-ONE_TRANSITION = "pwl(0 {vdd} 45u {vdd} 45.005u 0)"
+ONE_TRANSITION = "pwl(0 {vdd} 145u {vdd} 145.005u 0)"
 
 HELD = """Readout held integrate configuration, A0 and Cin in place
 .include {header}
@@ -281,7 +282,7 @@ def measured(output, key, name):
 
 def whole_deck(context, title, dc, clock, stop, more=""):
     return WHOLE.format(title=title, dc=dc, clock=clock.format(vdd="{vdd}"), stop=stop,
-                        start="49u", sample=f"{SAMPLE_S:.6g}", more=more, **context)
+                        start="149u", sample=f"{SAMPLE_S:.6g}", more=more, **context)
 
 
 def hold_lines():
@@ -298,6 +299,13 @@ def noise_deck(context):
         raise BenchError("the noise deck no longer includes the files that the model replaces")
     rest = rest.replace(".include build/core_as_built.spice", wiring)
     rest = rest.replace(".include benches/", f".include {ROOT}/benches/")
+
+    # Tie the reset Miller bank and reset load, which float in integrate, as the held decks do.
+    if rest.count(".control") != 1:
+        raise BenchError("the noise deck does not have one .control block")
+    nodes = reset_nodes(context["netlist"])
+    ties = f"Rdc_zr {nodes['zr']} {nodes['z']} 1e9 noisy=0\nRdc_lr {nodes['lr']} out 1e9 noisy=0\n\n"
+    rest = rest.replace(".control", ties + ".control")
     return f"{title}\n.include {context['header']}\n.include {context['netlist']}\n{rest}"
 
 

@@ -8,7 +8,8 @@ VDD vdd 0 PWL(0 {forced*vdd} {ramp_us*1e-6} {vdd})
 * bias loaded by the core held in reset (OTA following VCM into 35 pF)
 XB vdd 0 vbp vbn bias
 Xcore vdd 0 vcm sense out refd vbp vbn vdd 0 vdd 0 0 vdd core
-VCM vcm 0 {0.6 + 0}
+* VCM follows the supply, as a system reference does
+VCM vcm 0 PWL(0 {forced*0.6} {ramp_us*1e-6} 0.6)
 Csense sense 0 20p
 Crefd refd 0 1p
 Rrefd refd 0 1meg

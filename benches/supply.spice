@@ -9,15 +9,24 @@ Xdie exc sense sensor cx={cref_corner + dc_f}
 .param dc_f=0
 
 * clock high is reset; the fifth period is averaged
-Vclk clk_src 0 pulse({vdd} 0 5u 5n 5n 4.995u 10u)
+* clock high is reset, held while the references settle
+Vclk clk_src 0 pulse({vdd} 0 105u 5n 5n 4.995u 10u)
 Rclk clk_src clk 50
 
 .control
 set num_threads=1
-save i(vdd)
-tran 5n 50u 40u 5n
-meas tran charge_c integ i(vdd) from=40u to=50u
+save i(vdd) vcm vrefp
+tran 5n 140u 130u 0.5u
+
+* charge over the fourth period, against the same phase one period before
+meas tran charge_c integ i(vdd) from=130u to=140u
+meas tran vcm_start find v(vcm) at=130u
+meas tran vcm_end find v(vcm) at=140u
+meas tran vrefp_start find v(vrefp) at=130u
+meas tran vrefp_end find v(vrefp) at=140u
 let idd_ua = -charge_c/10u*1e6
-print idd_ua
+let vcm_move_uv = (vcm_end - vcm_start)*1e6
+let vrefp_move_uv = (vrefp_end - vrefp_start)*1e6
+print idd_ua vcm_move_uv vrefp_move_uv
 .endc
 .end

@@ -73,8 +73,10 @@ def mim(sheet, name, x, y, side, top, bottom, note=None):
 
 def switch(sheet, name, x, y, cell, a, b, ck, ckb, note=None, body=None):
     nwell, pwell = (body, body) if body else ("VDD", "VSS")
-    sheet.place(f"{cell}.sym", x, y, f"name={name}",
-                {"A": a, "B": b, "CK": ck, "CKB": ckb, "VDD": nwell, "VSS": pwell}, note)
+    pins = {"A": a, "B": b, "CK": ck, "CKB": ckb, "VDD": nwell, "VSS": pwell}
+    if cell == "nswitch":
+        del pins["VDD"]
+    sheet.place(f"{cell}.sym", x, y, f"name={name}", pins, note)
 
 
 def main():
@@ -95,9 +97,9 @@ def main():
     switch(sheet, "xsfb", 600, -100, "tgate_lvt", "P", "OUT", "P2", "P2B",
            "S_FB, LVT for 0.15 V to 1.15 V")
     for index, leg in enumerate("abcd"):
-        switch(sheet, f"xaz1{leg}", 1100 + 200 * index, -400, "tgate", "N", "AZM", "P1E", "P1EB",
-               "S_AZ inner leg, 4 in parallel for the reset-loop pole. Bodies on VCM, where "
-               "N and AZM sit, so that its junctions on N are unbiased and leak almost nothing"
+        switch(sheet, f"xaz1{leg}", 1100 + 200 * index, -400, "nswitch", "N", "AZM", "P1E", "P1EB",
+               "S_AZ inner leg, NMOS alone, 4 in parallel for the reset-loop pole. Body on VCM, "
+               "where N and AZM sit, so that its small n+ junctions on N leak only by the amplifier's offset"
                if index == 0 else None,
                body="VCM")
         switch(sheet, f"xaz2{leg}", 1100 + 200 * index, -250, "tgate", "AZM", "OUT", "P1E", "P1EB",

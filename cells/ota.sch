@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 320 20 0 1 {name=l42 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 320 50 0 1 {name=l43 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 250 0 0 {name=M3
 L=4
-W=28
+W=40
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 120 280 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 250 0 0 {name=M4
 L=4
-W=28
+W=40
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,8 +126,8 @@ C {devices/lab_pin.sym} 620 -130 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M5
 L=1
-W=1400
-nf=140
+W=360
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,10 +268,10 @@ T {CF1, CF2 gate capacitors of about 10 pF each, longest bin} 1300 -180 0 0 0.2 
 T {MT 3 bias units, 120 uA at tt, the bias unit shape keeps the ratio} 240 -60 0 0 0.2 0.2 {}
 T {M1 weak inversion for gm, small gate so that little charge rides on N} 140 100 0 0 0.2 0.2 {}
 T {M2 matched to M1} 340 100 0 0 0.2 0.2 {}
-T {M3 LVT at L=4, low gm for noise, D1 stays 0.22 V under the tail at ff_hot} 140 300 0 0 0.2 0.2 {}
+T {M3 LVT at L=4, W/L 10, low gm for noise, D1 0.3 V under the tail at ff_hot} 140 300 0 0 0.2 0.2 {}
 T {M4 matched to M3} 340 300 0 0 0.2 0.2 {}
 T {M6 4 bias units, 160 uA at tt, slews the 35 pF load} 640 -60 0 0 0.2 0.2 {}
-T {M5 weak inversion, second pole beyond twice the GBW, 0.15 V low output} 640 300 0 0 0.2 0.2 {}
+T {M5 near weak inversion for the 0.15 V low output, VGS5 within 0.1 V of VGS3 at every skew} 640 300 0 0 0.2 0.2 {}
 T {RZ about 0.6 kOhm, just above 1/gm5, a left-half-plane zero with little noise} 470 160 0 0 0.2 0.2 {}
 T {Cc 30 pF, GBW gm1/(2 pi Cc) sized for settling at ss_cold} 800 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 260 0 0 {name=CC26 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 1360 730 0 1 {name=lr65 sig_type=std_logic lab=ZR}
 C {devices/lab_pin.sym} 1360 790 0 1 {name=lr66 sig_type=std_logic lab=OUT}
 T {Reset load, switched in with P1} 1500 400 0 0 0.4 0.4 {}
 T {MCL about 65 pF of LVT gate, inverted from VCM to VDD at every corner} 1500 430 0 0 0.2 0.2 {}
-T {S_CL four gates in parallel, so the load stays a capacitor to 40 MHz} 1500 455 0 0 0.2 0.2 {}
+T {S_CL four gates in parallel, 180 Ohm at ss_cold, so the load is a capacitor to 13.5 MHz there} 1500 455 0 0 0.2 0.2 {}
 C {tgate.sym} 1560 520 0 0 {name=xscl1}
 C {devices/lab_pin.sym} 1560 480 0 1 {name=ll200 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1560 560 0 1 {name=ll201 sig_type=std_logic lab=P1B}

@@ -118,10 +118,10 @@ for the offset over 30 mismatch samples at each corner.
      - fF rms
      - CI, noise, schematic core (extracted core 0.82, 0.88, 0.96)
    * - Droop
-     - full-scale output, 100 us hold, both signs
-     - 0.117
-     - 0.117
-     - 0.338
+     - full-scale output, 100 us hold, both signs, references settled
+     - 0.0011
+     - 0.0012
+     - 0.048
      - mV
      - records/corners.txt, extracted core
    * - Supply current
@@ -177,11 +177,13 @@ readout with seeded channel noise (records/noise_check.txt). The reset
 Miller bank and reset load, switched in during reset only, set most of the
 margin (design notes, "Noise above its budget").
 
-The droop is set at ff_hot by junction leakage on N and SENSE, partly
-offset by the references' recovery from the integrate edge, and at the other
-corners by that recovery alone (records/droop.txt splits the two). The
-supply current is specified at tt only, and the fast corner at 1.98 V draws
-more.
+The droop is junction leakage on N and SENSE, which is negligible below
+85 C. On N it follows the amplifier's input offset, because the junctions
+of the auto-zero switch's inner legs sit between N and VCM. At 85 C the
+droop stays under 0.5 mV at the four process skews, with the n+ leakage on
+N doubled or halved, and on twelve mismatch samples at ff_hot and at the
+worst skew (records/droop.txt). The supply current is specified at tt only,
+and the fast corner at 1.98 V draws more.
 
 Phase timing
 ------------
@@ -300,14 +302,30 @@ Reference decoupling
 In the integrate phase OUT follows VCM with a gain of C_SENSE/Cf, about
 5.5, and follows VREFP with a gain of about one through Cref/Cf, so both
 references must stay quiet to a few microvolts while OUT is sampled. The
-benches decouple each with 100 nF behind 100 ohm, whose recovery from the
-clock edges (a 10 us time constant) is part of the figures above. After
-power-up the charge drawn from VCM takes about four clock periods to
-recover, so discard the first four samples.
+benches decouple each with 100 nF behind 100 ohm. The clocked core draws
+about 1 uA from VREFP, so VREFP sits about 90 uV low while the clock runs
+and recovers with a 10 us time constant when it stops. Every figure above is
+taken with VCM and VREFP settled to within a few microvolts, and the droop
+is measured from 55 us after the clock stops.
 
-The wells of the auto-zero switch's inner legs sit on VCM inside a deep
-n-well on VDD. Bring VCM up with VDD or after it, never more than a diode
-drop above VDD, to avoid forward-biasing that junction at power-up.
+Power-up
+~~~~~~~~
+
+Bring VCM and VREFP up with VDD or after it. VCM must never exceed
+VDD + 0.3 V, because the wells of the auto-zero switch's inner legs sit on
+VCM inside a deep n-well on VDD, a junction that forward-biases above that
+and that no netlist holds.
+
+The references settle with their own decoupling after power-up. With the
+clock running from the start and both references ramped with VDD, VCM and
+VREFP come within 5 uV of their final values at the 13th sample at tt,
+ss_cold and ff_hot (records/power_up.txt, extracted core), so discard the
+first 12 samples. OUT itself is within 25 uV (0.14 fF) of its settled value
+from the ninth sample on, where the simulator's step control scatters it by
+about that much. The benches instead hold CLK high until 105 us and take
+the fourth sample after the clock starts, when VREFP has settled to the
+load that the clock puts on it and both references move by under 5 uV a
+period.
 
 Stray capacitance
 ~~~~~~~~~~~~~~~~~
@@ -358,16 +376,18 @@ What was not verified
   "Leakage on N without the junction balance").
 - The bias cell, phase generator, drivers and top-level wiring are not
   drawn. They run as schematics with estimated wire loads.
-- Mismatch is sampled for the offset alone. The other rows run the nominal
-  devices at the three corners, and the crossings of the corners only for
-  the block benches, startup, stability and noise (records/crossings.txt).
-- The leakage on N follows the amplifier's input offset, because the
-  auto-zero switch's junctions on N sit at VCM. At ff_hot the hold with
-  stiff references droops by about 0.38 mV, and the droop row is met
-  because the references' recovery offsets part of it (records/droop.txt).
-- P1E and P1EB couple about 1 fF each to N and OUT in the extracted core,
-  and P1 and P1B 1.3 fF each to OUT, above the 0.3 fF aimed at. Each phase
-  and its bar nearly cancel, and the offset row holds.
+- Mismatch is sampled for the offset row, and for the droop in a record at
+  ff_hot and at the worst skew (records/droop.txt). The other rows run the
+  nominal devices at the three corners, and the crossings of the corners
+  only for the block benches, startup, stability and noise
+  (records/crossings.txt).
+- The process skews (fast nfet with slow pfet and the reverse) are run at
+  85 C for the droop and the amplifier's offset alone (records/droop.txt,
+  records/ota_skew.txt, and the droop_skew row of signoff/skew.toml).
+- P1E and P1EB couple 0.29 and 0.52 fF to N and 0.85 fF each to OUT in the
+  extracted core, and P1 and P1B 1.3 fF each to OUT, above the 0.3 fF aimed
+  at. P1E and P1EB leave 0.23 fF unpaired on N, about 0.1 mV of offset, and
+  the offset row holds.
 - range_fsm is timed with the flow's nominal parasitics at the slow and fast
   Liberty corners. The Cf bank and its comparators are not built.
 - The model's drift record covers the typical process only.

@@ -512,7 +512,7 @@ DRV low, so DRV still falls 20 ns or more after P2 rises. Because the rise
 waits on P1 and P1E themselves, it follows the later of the two at every
 corner, and the L = 3.8 stage sets how far behind. The phase_order row of
 signoff/readout.toml holds drv_after_p1_ns to 5 ns or more at tt, ss_cold
-and ff_hot, which is over three P1E edges.
+and ff_hot, which is over three edges of the slower of P1 and P1E.
 
 The signoff readout configuration supplies tgate only inside the core, so
 the bench now writes out the S_X pair with the tgate cell's sizes instead of
@@ -714,3 +714,148 @@ the 20 mV allowed. The leakage into N, 16 pA as extracted, flows through the
 leaves the loop at its crossover alone. The noise bench keeps 1 Gohm, because
 that path closes a loop of its own with S_AZ open and a smaller resistor
 moves it up into the noise band, and it allows 50 mV instead.
+
+Droop read on references still settling
+---------------------------------------
+
+The droop row at ff_hot read 0.338 mV, but part of that was the fixture. The
+references started at their final values while VDD was still 0, the core
+then drew charge from VCM through the 100 ohm, and the hold began at 45 us,
+four and a half time constants later. VCM still rose by up to 99 uV during
+the hold, and OUT follows VCM with a gain of about 5 in integrate, so the
+references' recovery cancelled about half of the leakage at ff_hot and added
+0.12 mV at tt, where the junctions leak almost nothing.
+
+VCM and VREFP now ramp with VDD, as a system reference powered from the same
+supply does. Every clocked bench holds CLK in reset until 105 us, when the
+references are within a few microvolts of their final values, and takes its
+sample at the end of the fourth integrate (139.99 us). Each prints how far
+VCM and VREFP moved over its last period (vcm_move_uv, vrefp_move_uv), under
+5 uV in the offset bench. The clocked core draws about 1 uA from VREFP, about
+90 uV across the 100 ohm, and that stops with the clock. The droop bench
+therefore measures its 100 us hold from 55 us after CLK stops, once VREFP
+has settled again, and prints the references' motion during the hold.
+
+The 100 us of reset cost little CPU time only with long steps, so the decks
+give `tran` a maximum step of 0.5 us. The offset at tt moved by 1.4 uV
+against a 20 ns maximum step. The settling time moved by 60 ns, so the
+settling bench also sets trtol=1, which brings it within 10 ns of a 2 ns
+maximum step at a third of that run's CPU time.
+
+With the clock running from power-up, VCM and VREFP come within 5 uV of
+their final values after the number of samples that records/power_up.txt
+gives at each corner, and the datasheet asks you to discard that many.
+
+Droop at the process skews and with mismatch
+--------------------------------------------
+
+With the references settled, the droop is the junction leakage on N, and the
+junctions on N sit at N - VCM, which is the amplifier's input offset. The
+review of the noise fix found the systematic part of that offset large at
+ff_hot (-9.1 mV) and larger at fast nfet and slow pfet, 85 C and 1.98 V
+(-32.8 mV), where the hold drooped 2.5 mV. The second stage M5 was an
+nfet_01v8 of W = 1400 L = 1 in weak inversion, the mirror an nfet_01v8_lvt
+of W = 28 L = 4 in moderate inversion. O1 sits at VGS5 and D1 at VGS3, and
+their difference, divided by the first stage's gain of about 30, is the
+offset. The two device types and inversion levels move apart with process
+and temperature, and at the hot corners the mirror's VGS also eats the
+headroom of the input pair, which lowers the first stage's gain.
+
+Attempt 1 is the previous entry: the wells of the inner S_AZ legs on VCM,
+which made the leakage follow the offset.
+
+Attempt 2 gave M5 the mirror's device type, length and current density,
+so that VGS5 followed VGS3. The systematic offset fell under 0.05 mV at
+every skew, but M5 left weak inversion. The gain at the 0.15 V output fell
+far under the 70 dB budget of the INL, the reset loop's phase margin needed
+a nulling resistor of twice the value, and the mirror's higher gm raised the
+noise at fast devices with high passives above the 1.0 fF row. It was
+withdrawn.
+
+Attempt 3 moves both devices part of the way, and takes most of the
+leakage off N:
+
+- The mirror is W = 40 L = 4 (W/L 10), which lowers D1 by about 45 mV and
+  keeps the input pair in saturation at every skew.
+- M5 is W = 360 L = 1, a quarter of its width, which raises VGS5 by about
+  60 mV and keeps it near weak inversion.
+- The inner S_AZ legs are NMOS alone at half width (cells/nswitch.sch),
+  with their half-size dummies. Near VCM the PMOS of a transmission gate
+  carries little current, so the leg resistance barely changes, and N now
+  has 5.8 um2 of n+ and no p+ as drawn, against 11.6 um2 of each before.
+
+The systematic offset is then 4.1 mV at most, at fast nfet and slow pfet,
+85 C and 1.98 V, and 3.3 mV at ff_hot (records/ota_skew.txt). The noise is
+0.90 fF at ff_hot (records/noise_budget.txt) and 0.98 fF at fast devices
+with high passives (records/crossings.txt), where the bias noise that the
+first stage's imbalance turns into a differential signal is smaller than
+before. The gain at the 0.15 V output is 57.5 dB at ff_hot
+(records/blocks.txt), under the 70 dB budget as before, and the INL row
+holds.
+
+On the extracted core the leakage into N is now 0.56 pA per mV of N - VCM
+at 85 C, against 1.74 pA/mV before (records/droop.txt), and with the
+references settled the hold droops:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (records/droop.txt)
+     - N - VCM (mV)
+     - Droop (mV)
+   * - tt
+     -
+     - 0.0012
+   * - ff_hot
+     - -3.3
+     - 0.048
+   * - fast nfet, slow pfet, 85 C, 1.98 V
+     - -4.2
+     - 0.059
+   * - fast nfet, slow pfet, 85 C, 1.62 V
+     -
+     - 0.031
+   * - slow nfet, fast pfet, 85 C, 1.98 V and 1.62 V
+     -
+     - 0.005 and 0.015
+   * - n+ leakage on N doubled, ff_hot and the worst skew
+     -
+     - 0.132 and 0.149
+   * - twelve mismatch samples, abs(mean) + 3 sigma, ff_hot and the worst skew
+     -
+     - 0.129 and 0.131
+
+N carries 5.8 um2 of n+ as drawn and 10.15 um2 as extracted (the
+junction-area item in signoff/pending), so the extracted runs overstate the
+leakage. The worst skew, fast nfet and slow pfet at 85 C and 1.98 V, is the
+droop_skew row of signoff/skew.toml, which CI runs.
+
+The inner legs' P1E and P1EB gates no longer balance their coupling to N:
+0.29 and 0.52 fF in the extracted core (records/coupling.txt), 0.23 fF
+unpaired, which adds about 0.1 mV to the offset at every corner.
+
+Model noise deck without the reset ties
+---------------------------------------
+
+``make model-records`` lost its drift parameters at -20 C and 0 C after
+attempt 3 of the previous entry: the model bench's noise deck, which takes
+benches/noise.spice as it stands, found no operating point in integrate and
+ngspice's transient start left OUT about 1 V from VCM. The held decks of the
+noise and stability benches already tie the reset Miller bank and the reset
+load, which float in integrate, to the nodes they join in reset. The model
+bench now adds the same two noiseless 1 Gohm ties to that deck.
+
+DRV release latch flipped by a simulator step
+---------------------------------------------
+
+With the references settled, one of the nine transfer points at ss_cold read
+0.67 V instead of 0.83 V. In that run DRV fell 25 ns before P1, so the drive
+step met S_X still closed. The release latch of the phase generator
+(drv_gate and drv_gate_b) flipped within a single 2 ns time step while none
+of its inputs moved, which no circuit does: its nodes had 1 fF each, and a
+step that long let the solver land on the other stable state. Other time
+steps (another maximum step, another integration method, trtol=1) moved the
+failure to another point instead of removing it. Each latch node now has
+10 fF (CH1 and CH2 in cells/phasegen.sch, to be drawn as MIM), after which
+the 27 transfer points at the three corners are all on their line, and the
+phase_order row keeps 8.3 ns at ff_hot.

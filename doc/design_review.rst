@@ -5,8 +5,9 @@ The architecture was reviewed by reading and hand calculation before any
 circuit was drawn, and a second reading added the range_fsm case (R-1).
 The first whole circuit was then reviewed as a design review would read it
 (S-1 to S-7), and the work after it (noise attempt, drawn core, model,
-faults) by reading and hand calculation (S-8 to S-13), and the drawn core,
-the model and the datasheet in the same way (S-14 to S-18). Each finding is kept below
+faults) by reading and hand calculation (S-8 to S-13), the drawn core,
+the model and the datasheet in the same way (S-14 to S-18), and the noise fix
+and the leakage on N (S-24 to S-30). Each finding is kept below
 with the run that covers it. "Met" means that the named run holds the limit
 at every corner it names. Figures are given in the README's results table
 (from the CI sign-off run) and in the records under records/, and are not
@@ -297,11 +298,10 @@ repeated here.
      - droop row at ff_hot (CI sign-off run, met) and records/droop.txt.
        The leakage no longer rests on the n+ to p+ ratio but follows the
        amplifier's offset on N, which the shorter input pair raised to
-       -9.1 mV at ff_hot, so it is not small: the leakage part and the runs
-       with the n+ or p+ leakage on N doubled exceed 0.5 mV. Not met after
-       one recorded attempt, listed in signoff/pending (droop-leakage). The
-       area bookkeeping is Magic's ext2spice as signoff extract runs it, and
-       stands as a tool: row (junction-area) in signoff/pending.
+       -9.1 mV at ff_hot, so it was not small until S-25 and S-26 (below)
+       made N's junctions smaller and the offset that biases them smaller.
+       The area bookkeeping is Magic's ext2spice as signoff extract runs it,
+       and stands as a tool: row (junction-area) in signoff/pending.
    * - S-17
      - Cos and Cc kept Magic's metal4-over-metal3 count under their top
        plates, so the extracted noise and phase margin were slightly
@@ -321,3 +321,70 @@ repeated here.
      - phase_order row (phasegen bench, at least 5 ns) at tt, ss_cold and
        ff_hot in the CI sign-off run, and the crossings in
        records/crossings.txt. Met.
+   * - S-24
+     - The droop row was met by the references' recovery from power-up. The
+       fixture held VCM at 0.6 V while VDD was 0, the hold started at 45 us
+       while VCM still rose by up to 99 uV, and OUT follows VCM with a gain of
+       about 5 in integrate. The offset bench sampled in the same window.
+     - serious
+     - VCM and VREFP ramp with VDD in benches/fixture.spice. Every clocked
+       bench holds CLK in reset until 105 us and samples from the end of the
+       fourth integrate (139.99 us), and prints how far VCM and VREFP moved
+       over its last period. The droop hold is measured from 55 us after the
+       clock stops, once the 1 uA that the clocked core draws from VREFP has
+       stopped and the references have settled again, and prints their
+       motion during the hold.
+     - droop row at tt, ss_cold and ff_hot (records/corners.txt, under
+       0.02 mV at tt) and at ff_hot in the CI sign-off run; the offset,
+       transfer, settling and supply rows in the CI sign-off run, each with
+       vcm_move_uv and vrefp_move_uv. Met.
+   * - S-25
+     - The junctions on N sat at the amplifier's whole input offset, whose
+       systematic part did not track over process, so the hold drooped
+       2.5 mV at fast nfet and slow pfet, 85 C and 1.98 V.
+     - serious
+     - The mirror is W = 40 L = 4 and the second stage W = 360 L = 1, which
+       brings VGS5 within 0.11 V of VGS3 at every corner and skew and keeps
+       the second stage near weak inversion for the 0.15 V output
+       (records/ota_skew.txt). The inner S_AZ legs are NMOS alone at half
+       width (cells/nswitch.sch), so N carries 5.8 um2 of n+ and no p+ as
+       drawn. The worst skew is a row of signoff/skew.toml.
+     - droop_skew row (signoff/skew.toml, CI), droop at the four skews and
+       with the n+ leakage on N doubled and halved (records/droop.txt). Met.
+   * - S-26
+     - The random offset moves N - VCM as well, and no bench varied it.
+     - serious
+     - A droop record on twelve fixed-seed mismatch samples at ff_hot and at
+       fast nfet and slow pfet, 85 C and 1.98 V, with settled references.
+     - records/droop.txt, row droop_mismatch (abs(mean) + 3 sigma). Met.
+   * - S-27
+     - The reset load's four S_CL gates put its corner at about 13.5 MHz at
+       ss_cold, not the 40 MHz that the schematic stated.
+     - minor
+     - The comment in cells/ota.sch states 180 ohm and 13.5 MHz at ss_cold.
+       The noise benches simulate the real switches, so no figure moves.
+     - records/noise_budget.txt and the noise row. Met.
+   * - S-28
+     - The phase generator bench loaded P1 and P1B with 150 fF, lighter than
+       the core's seven transmission gates and their wiring.
+     - minor
+     - benches/phasegen_timing.spice loads P1, P1B, P1E and P1EB with the
+       core's own switch gates, one kit device a gate, and each net's wiring
+       capacitance from the extracted core.
+     - phase_order row at tt, ss_cold and ff_hot (CI sign-off run),
+       records/blocks.txt and records/crossings.txt. Met.
+   * - S-29
+     - The datasheet's power-up rules were too loose: four discarded samples
+       left VCM tens of microvolts low, and a diode drop above VDD allowed
+       the fixture's own start.
+     - minor
+     - The datasheet requires VCM and VREFP to follow VDD and VCM to stay
+       within VDD + 0.3 V, and gives the samples to discard from a run with
+       the clock running from power-up.
+     - records/power_up.txt. Met.
+   * - S-30
+     - The noise check at dC = +2 pF had 45 samples, so a 15 % gap was
+       within one sigma.
+     - minor
+     - The +2 pF case of the noise check takes at least 200 samples.
+     - records/noise_check.txt.

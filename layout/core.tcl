@@ -70,9 +70,9 @@ proc place {cell x y} {
 # their coupling to the gate.
 # Above the devices: a VSS shield on metal3, then CK and CKB as an adjacent pair.
 # Below: VSS and VDD rails on metal1.
-# The inner S_AZ leg (iso) has its bodies on VCM. One metal1 rail takes both guard
-# rings, and its nfets sit apart from its pfets, so that the deep n-well drawn
-# around them in the bank stays 4.5 um from the pfets' own n-well (nwell.7).
+# The inner S_AZ leg (iso) is an NMOS switch with its body on VCM, in a p-well
+# that the deep n-well drawn around the bank isolates. One metal1 rail takes its
+# guard rings.
 
 proc switch_cell {name lvt {iso 0}} {
     global sw
@@ -85,13 +85,18 @@ proc switch_cell {name lvt {iso 0}} {
         set nW 5; set nD 2.5; set pW 5; set pD 2.5; set nL 0.15; set pL 0.15
         set xs {2.0 4.6 7.2 11.6 14.4 17.2}; set width 19.5
     }
-    if {$iso} { set xs {2.9 5.5 8.1 16.2 19.0 21.8}; set width 24.1 }
     set H [expr {max($nW, $pW) / 2.0 + 1.0}]
     set yc [expr {$H + 2.2}]
     # name type W L gate left right
     set devs [list \
         [list n $nD $nL CKB A A] [list n $nW $nL CK A B] [list n $nD $nL CKB B B] \
         [list p $pD $pL CK B B]  [list p $pW $pL CKB A B] [list p $pD $pL CK A A]]
+    # The inner leg keeps the row's height and width, with its three nfets at half size.
+    if {$iso} {
+        set xs {2.9 5.5 8.1}; set width 24.1
+        set devs [list [list n 1.25 $nL CKB A A] [list n 2.5 $nL CK A B] [list n 1.25 $nL CKB B B]]
+        set nW 2.5
+    }
     set cells {}
     foreach d $devs {
         lassign $d t W L g s dn
@@ -142,10 +147,12 @@ proc switch_cell {name lvt {iso 0}} {
         }
     }
     # p wells joined
-    set x4 [lindex $xs 3]; set x6 [lindex $xs 5]
-    set nwx [expr {$pL > 0.2 ? 1.155 : 1.055}]
-    set nwy [expr {$pW / 2.0 + 1.095}]
-    pt nwell [expr {$x4 - $nwx}] [expr {$yc - $nwy}] [expr {$x6 + $nwx}] [expr {$yc + $nwy}]
+    if {!$iso} {
+        set x4 [lindex $xs 3]; set x6 [lindex $xs 5]
+        set nwx [expr {$pL > 0.2 ? 1.155 : 1.055}]
+        set nwy [expr {$pW / 2.0 + 1.095}]
+        pt nwell [expr {$x4 - $nwx}] [expr {$yc - $nwy}] [expr {$x6 + $nwx}] [expr {$yc + $nwy}]
+    }
     # tracks
     hw metal2 0 $xAmax $yA 0.3
     hw metal2 $xBmin $width $yB 0.3

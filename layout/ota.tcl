@@ -288,9 +288,9 @@ proc build_ota {} {
 
     # ---------------------------------------------------------------- mirror
     # single fingers D A B B A D (A = M3, B = M4), sources on the left
-    set mirDev [device mir sky130_fd_pr__nfet_01v8_lvt w 14 l 4 nf 1 guard 0]
+    set mirDev [device mir sky130_fd_pr__nfet_01v8_lvt w 20 l 4 nf 1 guard 0]
     set xM $xP
-    set yM 76.0
+    set yM 74.0
     set pitchM 5.58
     set sO1m [list [expr {$yM - 6.5}] [expr {$yM - 3.2}]]
     set sVssm [list [expr {$yM - 1.6}] [expr {$yM + 1.6}]]
@@ -303,20 +303,20 @@ proc build_ota {} {
         lassign [stripes $x 1 4] xl xr
         stripe_via $xl {*}$sVssm
         switch $kind {
-            D { tie_dummy n $x 4 14 $yM; stripe_via $xr {*}$sVssm }
+            D { tie_dummy n $x 4 20 $yM; stripe_via $xr {*}$sVssm }
             A { stripe_via $xr {*}$sD1m }
             B { stripe_via $xr {*}$sO1m }
         }
     }
     set xg [expr {1.5 * $pitchM + 1.98}]
-    gatebar n $xM 1 4 14 $yM 1 [expr {$xM - $xg}] [expr {$xM + $xg}]
-    rect metal1 [expr {$xM-0.165}] [expr {$yM+7.16}] [expr {$xM+0.165}] [expr {$yM+7.7}]
-    via1 $xM [expr {$yM + 7.45}]
-    rect metal2 [expr {$xM-0.165}] [lindex $sD1m 1] [expr {$xM+0.165}] [expr {$yM + 7.615}]
+    gatebar n $xM 1 4 20 $yM 1 [expr {$xM - $xg}] [expr {$xM + $xg}]
+    rect metal1 [expr {$xM-0.165}] [expr {$yM+10.16}] [expr {$xM+0.165}] [expr {$yM+10.7}]
+    via1 $xM [expr {$yM + 10.45}]
+    rect metal2 [expr {$xM-0.165}] [lindex $sD1m 1] [expr {$xM+0.165}] [expr {$yM + 10.615}]
     rect metal2 [expr {$xM - 17.9}] [lindex $sVssm 0] [expr {$xM + 17.9}] [lindex $sVssm 1]
     rect metal2 [expr {$xM - 16.0}] [lindex $sD1m 0] [expr {$xM + 10.8}] [lindex $sD1m 1]
     rect metal2 [expr {$xM - 10.8}] [lindex $sO1m 0] [expr {$xM + 16.0}] [lindex $sO1m 1]
-    set ringM [list [expr {$xM - 17.5}] [expr {$yM - 9.0}] [expr {$xM + 17.5}] [expr {$yM + 9.0}]]
+    set ringM [list [expr {$xM - 17.5}] [expr {$yM - 12.0}] [expr {$xM + 17.5}] [expr {$yM + 12.0}]]
     rect pwell [expr {[lindex $ringM 0] - 0.3}] [expr {[lindex $ringM 1] - 0.3}] \
         [expr {[lindex $ringM 2] + 0.3}] [expr {[lindex $ringM 3] + 0.3}]
     ring p {*}$ringM
@@ -335,17 +335,17 @@ proc build_ota {} {
     via2 [expr {$xM + 15.5}] $yO1m
 
     # ---------------------------------------------------------------- second stage
-    # M5 in two rows of 70 fingers
-    set m5Dev [device m5 sky130_fd_pr__nfet_01v8 w 10 l 1 nf 70 guard 0]
+    # M5 in two rows of 18 fingers
+    set m5Dev [device m5 sky130_fd_pr__nfet_01v8 w 10 l 1 nf 18 guard 0]
     set yM5 {100.0 113.5}
-    set hw5 [halfwidth 70 1]
+    set hw5 [halfwidth 18 1]
     foreach yc $yM5 order {{VSS OUT} {OUT VSS}} {
         place $m5Dev $xP $yc
         set lo [list [expr {$yc - 4.6}] [expr {$yc - 0.6}]]
         set hi [list [expr {$yc + 0.6}] [expr {$yc + 4.6}]]
         array set strap [list [lindex $order 0] $lo [lindex $order 1] $hi]
         set k 0
-        foreach xs [stripes $xP 70 1] {
+        foreach xs [stripes $xP 18 1] {
             if {$k % 2} { stripe_via $xs {*}$strap(OUT) } else { stripe_via $xs {*}$strap(VSS) }
             incr k
         }

@@ -32,6 +32,7 @@ class Run:
         self.tag = f"{Path(self.config).stem}.{self.bench}.{self.corner}"
         self.points = []
         self.failures = []
+        self.rows = []
 
     def command(self, out):
         command = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
@@ -119,11 +120,27 @@ def collect(run, work):
     summary = re.compile(rf"^{re.escape(run.bench)} ({re.escape(run.corner)}\b[^:]*): (.*)$")
     seen = []
     for line in output.splitlines():
+        if line.startswith("row "):
+            run.rows.append(line.strip())
         match = summary.match(line)
         if match:
             seen.append((match.group(1), match.group(2)))
 
     for where, text in seen:
+        # A mismatch summary gives ranges, so each sample's folder is read instead.
+        if where.endswith(" mismatch"):
+            base = folder / "spec" / run.bench
+            samples = sorted(base.glob(f"{run.corner}_sample_*"),
+                             key=lambda path: int(path.name.rpartition("_")[2]))
+            if not samples:
+                run.failures.append((where, "no sample folder for the mismatch run"))
+            for sample in samples:
+                label = f"{run.corner} sample {sample.name.rpartition('_')[2]}"
+                try:
+                    run.points.append((label, read_figures(sample)))
+                except RecordError as error:
+                    run.failures.append((label, str(error)))
+            continue
         if not FIGURE_LIST.match(text):
             run.failures.append((where, text))
             continue
@@ -260,6 +277,10 @@ def write_record(path, title, command, runs, work, attach):
         lines.append(f"Result:  all {total} runs gave figures")
     lines += ["", "Corners", ""] + corners
     lines += figure_tables(runs)
+    rows = [f"{run.bench} at {run.corner}: {row}" for run in runs for row in run.rows]
+    if rows:
+        lines += ["", "Rows of the configuration, as signoff judged them", ""]
+        lines += [f"- {row}" for row in rows]
     lines += attachments
     lines += ["", "Failures", ""]
     if failures:

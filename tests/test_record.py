@@ -63,3 +63,27 @@ def test_measures_stand_in_for_printed_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "| sfb_r_max_ohm | 496.96 |" in text
     assert "| sfb_r_min_ohm | 226.81 |" in text
+
+
+def test_row_lines_are_kept(tmp_path):
+    result, text = collect(tmp_path, "phasegen_timing:tt", "ota_gain:tt")
+    assert result.returncode == 0, result.stderr
+    assert "| drv_after_p1_ns | 7.25 |" in text
+    rows = text.split("Rows of the configuration, as signoff judged them")[1]
+    assert "- phasegen_timing at tt: row phase_order, met on the schematic: 7.25 ns (at least 5) at tt" in rows
+    assert "ota_gain at tt" not in rows
+
+
+def test_no_rows_section_without_rows(tmp_path):
+    result, text = collect(tmp_path, "ota_gain:tt")
+    assert result.returncode == 0, result.stderr
+    assert "Rows of the configuration" not in text
+
+
+def test_mismatch_samples_are_read_one_by_one(tmp_path):
+    result, text = collect(tmp_path, "driver_edges:ff_hot")
+    assert result.returncode == 0, result.stderr
+    table = text.split("driver_edges (benches/blocks.toml)")[1]
+    assert table.index("| rise_ns (sample 1) | 1.2 |") < table.index("| rise_ns (sample 2) | 1.6 |") \
+        < table.index("| rise_ns (sample 10) | 1.4 |")
+    assert "3sigma of 3 samples" in text

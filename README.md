@@ -92,14 +92,10 @@ Cf/Cref interleave slip in the layout script (LVS). Items not met are listed
 in signoff/pending, which CI prints:
 
 - The coupling from P1E and P1EB to N and OUT, and from P1 and P1B to OUT,
-  is over the 0.3 fF aimed at in the extracted core (records/coupling.txt),
-  although each phase and its bar nearly cancel and the offset row holds.
-- The droop row is met, but with the auto-zero switch's junctions on N now
-  biased only by the amplifier's offset (-9 mV at ff_hot), the hold with
-  stiff references droops 0.71 mV at ff_hot, and the runs that double the
-  n+ or p+ leakage on N reach 0.78 and 0.61 mV (records/droop.txt). The
-  droop row is met because the references' recovery offsets part of the
-  leakage.
+  is over the 0.3 fF aimed at in the extracted core (records/coupling.txt).
+  The inner auto-zero legs are NMOS alone, so P1E and P1EB leave 0.23 fF
+  unpaired on N, which adds about 0.1 mV to the offset, and the offset row
+  holds.
 - Magic's extraction overstates the junction areas of nets with several
   devices (a tool: row).
 
@@ -125,7 +121,7 @@ You need these tools, all of which are on the project's machines:
 | KLayout | 0.30.8 | the kit's DRC deck, and the layout picture (Python module) |
 | Icarus Verilog | 13.0 | the range_fsm testbench and reset test |
 | Yosys, OpenROAD and OpenROAD-flow-scripts | Yosys 0.69, OpenROAD 26Q2 | range_fsm from RTL to a routed block, with the flow under FLOW_HOME |
-| GNU make, Python 3.11 | | build, measurement scripts and the model, with numpy, scipy and pytest |
+| GNU make, Python 3.11 | | build, measurement scripts and the model, with numpy, scipy, matplotlib (the plots of `make plots` and the model records) and pytest, which .ci/run installs |
 | signoff | 1.6c | the project's sign-off tool, installed at /opt/signoff |
 
 The SKY130 kit (sky130A) must lie under PDK_ROOT, /opt/pdk by default.
@@ -223,9 +219,9 @@ plots` (records/plots.txt). The datasheet adds the model's curves.
 
 Figures that CI does not make come from make targets that write a record
 under records/, naming the command, the date and the commit, failures too.
-The block, crossing, case, noise-budget, noise-check and offset-split records
-run on the schematic netlists, the corner, droop and model records on the
-extracted core, and the coupling and MIM unit records on the layout.
+The block, crossing, case, noise-budget, noise-check, amplifier-skew and
+offset-split records run on the schematic netlists, the corner, droop,
+power-up and model records on the extracted core, and the coupling and MIM unit records on the layout.
 
 | Target | Record | What it holds |
 |---|---|---|
@@ -234,7 +230,9 @@ extracted core, and the coupling and MIM unit records on the layout.
 | make cases | records/cases.txt | the transfer with a nominal 5 pF die at both cap corners |
 | make noise-budget | records/noise_budget.txt | the noise bench's table by contributor at the three corners |
 | make noise-check | records/noise_check.txt | a transient run of the whole readout with seeded channel noise at the input pair and mirror, against the noise bench's estimate for the same sources |
-| make droop-record | records/droop.txt | the droop split into leakage and reference recovery, and the hold with the n+ and p+ leakage on N each doubled and halved |
+| make droop-record | records/droop.txt | the droop at tt, ff_hot and the four process skews at 85 C, the junction currents on N with the n+ leakage on N doubled and halved, and the droop on twelve mismatch samples at ff_hot and at the worst skew, all with settled references |
+| make power-up | records/power_up.txt | each sample after power-up with the clock running from the start, against the settled one, and the samples to discard |
+| make ota-skew | records/ota_skew.txt | the amplifier's offset as a follower, with D1 and O1, at the three corners and the four process skews at 85 C |
 | make offset-split | records/offset_split.txt | the nominal offset with each switch group made charge-free in turn |
 | make coupling | records/coupling.txt | the coupling from each phase net to N, SENSE and OUT in the extracted core |
 | make mim-unit | records/mim_unit.txt | one MIM unit of each size extracted alone, whose count between the plates layout/as_built.py takes off Cos and the Miller arrays |
