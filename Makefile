@@ -130,11 +130,15 @@ offset-split: netlists
 # the junction currents on N and SENSE, and the n+ and p+ leakage on N each
 # scaled by 2 and by 0.5
 droop-record: netlists build/core_as_built.spice
-	@$(RECORD) --record records/droop.txt --title "Droop at the process skews, with the leakage on N scaled and with mismatch" \
+	@$(RECORD) --record records/droop.txt --title "Droop at the process skews" \
 	  --command "make droop-record" --work build/droop_record \
-	  $(foreach corner,tt ff_hot fs_hot_1v98 fs_hot_1v62 sf_hot_1v98 sf_hot_1v62,benches/droop_record.toml:droop:$(corner)) \
-	  $(foreach corner,ff_hot fs_hot_1v98,benches/droop_record.toml:droop_mismatch:$(corner)) \
+	  $(foreach corner,tt ff_hot fs_hot_1v98 fs_hot_1v62 sf_hot_1v98 sf_hot_1v62,benches/droop_record.toml:droop:$(corner))
+	@$(RECORD) --record records/droop_scaling.txt --title "Droop with the junction leakage on N scaled" \
+	  --command "make droop-record" --work build/droop_record \
 	  $(foreach corner,ff_hot fs_hot_1v98,benches/droop_record.toml:droop_leakage:$(corner))
+	@$(RECORD) --record records/droop_mismatch.txt --title "Droop on mismatch samples" \
+	  --command "make droop-record" --work build/droop_record \
+	  $(foreach corner,ff_hot fs_hot_1v98,benches/droop_record.toml:droop_mismatch:$(corner))
 
 # Power-up with the clock running from the start: samples to discard
 power-up: netlists build/core_as_built.spice

@@ -182,7 +182,8 @@ The droop is junction leakage on N and SENSE, which is negligible below
 of the auto-zero switch's inner legs sit between N and VCM. At 85 C the
 droop stays under 0.5 mV at the four process skews, with the n+ leakage on
 N doubled or halved, and on twelve mismatch samples at ff_hot and at the
-worst skew (records/droop.txt). The supply current is specified at tt only,
+worst skew (records/droop.txt, records/droop_scaling.txt and
+records/droop_mismatch.txt). The supply current is specified at tt only,
 and the fast corner at 1.98 V draws more.
 
 Phase timing
@@ -377,7 +378,7 @@ What was not verified
 - The bias cell, phase generator, drivers and top-level wiring are not
   drawn. They run as schematics with estimated wire loads.
 - Mismatch is sampled for the offset row, and for the droop in a record at
-  ff_hot and at the worst skew (records/droop.txt). The other rows run the
+  ff_hot and at the worst skew (records/droop_mismatch.txt). The other rows run the
   nominal devices at the three corners, and the crossings of the corners
   only for the block benches, startup, stability and noise
   (records/crossings.txt).

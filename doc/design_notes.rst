@@ -682,7 +682,7 @@ areas:
      - 22.04
 
 After the change N has 11.6 um2 of each kind drawn and 20.3 um2 extracted,
-so the junction currents on N above and in records/droop.txt are about 1.75
+so the junction currents on N above and in records/droop_scaling.txt are about 1.75
 times what the drawn junctions leak.
 
 The shorter input pair (attempt 4 of "Noise above its budget") moved the
@@ -794,13 +794,13 @@ before. The gain at the 0.15 V output is 57.5 dB at ff_hot
 holds.
 
 On the extracted core the leakage into N is now 0.56 pA per mV of N - VCM
-at 85 C, against 1.74 pA/mV before (records/droop.txt), and with the
+at 85 C, against 1.74 pA/mV before (records/droop_scaling.txt), and with the
 references settled the hold droops:
 
 .. list-table::
    :header-rows: 1
 
-   * - Case (records/droop.txt)
+   * - Case (records/droop.txt, droop_scaling.txt, droop_mismatch.txt)
      - N - VCM (mV)
      - Droop (mV)
    * - tt

@@ -350,13 +350,15 @@ repeated here.
        width (cells/nswitch.sch), so N carries 5.8 um2 of n+ and no p+ as
        drawn. The worst skew is a row of signoff/skew.toml.
      - droop_skew row (signoff/skew.toml, CI), droop at the four skews and
-       with the n+ leakage on N doubled and halved (records/droop.txt). Met.
+       with the n+ leakage on N doubled and halved (records/droop.txt and
+       records/droop_scaling.txt). Met.
    * - S-26
      - The random offset moves N - VCM as well, and no bench varied it.
      - serious
      - A droop record on twelve fixed-seed mismatch samples at ff_hot and at
        fast nfet and slow pfet, 85 C and 1.98 V, with settled references.
-     - records/droop.txt, row droop_mismatch (abs(mean) + 3 sigma). Met.
+     - records/droop_mismatch.txt, row droop_mismatch (abs(mean) + 3
+       sigma). Met.
    * - S-27
      - The reset load's four S_CL gates put its corner at about 13.5 MHz at
        ss_cold, not the 40 MHz that the schematic stated.

@@ -230,7 +230,7 @@ power-up and model records on the extracted core, and the coupling and MIM unit 
 | make cases | records/cases.txt | the transfer with a nominal 5 pF die at both cap corners |
 | make noise-budget | records/noise_budget.txt | the noise bench's table by contributor at the three corners |
 | make noise-check | records/noise_check.txt | a transient run of the whole readout with seeded channel noise at the input pair and mirror, against the noise bench's estimate for the same sources |
-| make droop-record | records/droop.txt | the droop at tt, ff_hot and the four process skews at 85 C, the junction currents on N with the n+ leakage on N doubled and halved, and the droop on twelve mismatch samples at ff_hot and at the worst skew, all with settled references |
+| make droop-record | records/droop.txt, records/droop_scaling.txt, records/droop_mismatch.txt | with settled references, the droop at tt, ff_hot and the four process skews at 85 C, the junction currents on N with the n+ and p+ leakage on N doubled and halved, and the droop on twelve mismatch samples at ff_hot and at the worst skew |
 | make power-up | records/power_up.txt | each sample after power-up with the clock running from the start, against the settled one, and the samples to discard |
 | make ota-skew | records/ota_skew.txt | the amplifier's offset as a follower, with D1 and O1, at the three corners and the four process skews at 85 C |
 | make offset-split | records/offset_split.txt | the nominal offset with each switch group made charge-free in turn |
