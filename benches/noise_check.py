@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -28,32 +29,41 @@ BOLTZMANN = 1.380649e-23
 # clock and sampling, as in the transfer bench
 PERIOD = 10e-6
 RESET = 5e-6
+CLOCK_START = 105e-6
+FIRST_KEPT = 4
 BEFORE_EDGE = 10e-9
 GRID = 10e-9
+REFERENCE_LIMIT = 5e-6
 
-# transient noise runs
-TS = 2e-9
-PERIODS = 20
-DISCARD = 5
+# Source step and start. A delayed trrandom source stops drawing once a step
+# misses td + n ts by a few ulps, so both values are multiples of 2^-63 s as
+# ngspice parses them. The sources start 0.5 ns before CLK falls.
+TS = 2.000000000248331e-9
+NOISE_START = 104.9995e-6
+SOURCES = ["inm1", "inm2", "inm3", "inm4"]
+STEP_SLACK = 2
+
+# transient noise runs, periods kept in each
 CASES = [
-    {"name": "0", "label": "dC = 0", "dc": 0.0, "quiet": 1000,
+    {"name": "0", "label": "dC = 0", "dc": 0.0, "quiet": 1000, "periods": 15,
      "seeds": [1001, 1002, 1003, 1004, 1005, 1006, 1007]},
-    {"name": "2p", "label": "dC = +2 pF", "dc": 2e-12, "quiet": 2000,
-     "seeds": [2001, 2002, 2003]},
+    {"name": "2p", "label": "dC = +2 pF", "dc": 2e-12, "quiet": 2000, "periods": 25,
+     "seeds": [2001, 2002, 2003, 2004, 2005, 2006, 2007, 2008]},
 ]
-TRANSIENT_VECTORS = ["out", "exc", "c_f", "d1", "tail", "o1", "n", "vcm"]
+TRANSIENT_VECTORS = ["out", "exc", "c_f", "d1", "tail", "o1", "n", "vcm", "vrefp"]
 
 # Reset-loop crossover at tt from the ota_gain block bench (fc_reset_mhz), for
 # the share of a first-order band that the held source steps lose.
 FC_RESET_HZ = 2.05e6
 
-# calibration runs: name, seed, seed after the header, stop time
+# calibration runs: name, seed, seed after the header, span, source start
 CALIBRATION_RUNS = [
-    ("seed_a", 501, False, "4m"),
-    ("seed_b", 502, False, "4m"),
-    ("seed_a_again", 501, False, "4m"),
-    ("late_c", 503, True, "100u"),
-    ("late_d", 504, True, "100u"),
+    ("seed_a", 501, False, 4e-3, 0.0),
+    ("seed_b", 502, False, 4e-3, 0.0),
+    ("seed_a_again", 501, False, 4e-3, 0.0),
+    ("seed_a_delayed", 501, False, 4e-3, NOISE_START),
+    ("late_c", 503, True, 100e-6, 0.0),
+    ("late_d", 504, True, 100e-6, 0.0),
 ]
 CALIBRATION_SETTLE = 10e-6
 CALIBRATION_BATCHES = 20
@@ -76,6 +86,7 @@ SPOT = re.compile(r"^device_spot (\S+)\s*$")
 FREQUENCY = re.compile(r"^frequency = (\S+)\s*$")
 SPECTRUM = re.compile(r"^onoise\.m\.(\S+)\.id = (\S+)\s*$")
 CALIBRATION_LINE = re.compile(r"^calibration si=(\S+) ts=(\S+) r_load=(\S+) c_load=(\S+)\s*$", re.M)
+SOURCE_STEPS = re.compile(r"^source_steps (\w+) (\S*)\s*$", re.M)
 
 
 class CheckError(Exception):
@@ -227,14 +238,56 @@ def sample_at(time, value, instants, max_gap=2 * GRID):
     return np.array(samples)
 
 
-def sample_instants(periods=PERIODS, discard=DISCARD):
+def sample_instants(periods, first=FIRST_KEPT):
     """End of each kept integrate phase, just before CLK rises."""
-    return np.array([k * PERIOD - BEFORE_EDGE for k in range(discard + 1, periods + 1)])
+    return np.array([CLOCK_START + (k - 1) * PERIOD + (PERIOD - RESET) - BEFORE_EDGE
+                     for k in range(first, first + periods)])
 
 
-def reset_instants(periods=PERIODS, discard=DISCARD):
-    """End of the reset phase of each kept period, just before CLK falls."""
-    return np.array([(k - 1) * PERIOD + RESET - BEFORE_EDGE for k in range(discard + 1, periods + 1)])
+def reset_instants(periods, first=FIRST_KEPT):
+    """End of the reset phase ahead of each kept integrate, just before CLK falls."""
+    return np.array([CLOCK_START + (k - 1) * PERIOD - BEFORE_EDGE for k in range(first, first + periods)])
+
+
+def saved_span(periods, first=FIRST_KEPT):
+    """Start of the first kept period's reset and end of its last integrate."""
+    start = CLOCK_START - RESET + (first - 1) * PERIOD
+    return start, start + periods * PERIOD
+
+
+def source_settings(start):
+    # Keep every digit, because the source timing must survive ngspice's parse exactly.
+    return f"ts={TS:.15e} td={start:.15e}"
+
+
+def reference_move(time, value, instants):
+    """Largest distance from the value at the last instant."""
+    picked = sample_at(time, value, instants)
+    return float(np.max(np.abs(picked - picked[-1])))
+
+
+def read_source_steps(log):
+    """Value changes of each seeded source over the saved span, as the deck counts them."""
+    steps = {}
+    for source, text in SOURCE_STEPS.findall(log):
+        steps[source] = parse_number(text, f"steps of {source}")
+    if set(steps) != set(SOURCES):
+        raise CheckError(f"the transient counted the steps of {sorted(steps)}, not {SOURCES}")
+    return steps
+
+
+def check_source_steps(logs, case):
+    """Every seeded source must change once per TS over the saved span of each run."""
+    start, stop = saved_span(case["periods"])
+    expected = (stop - start) / TS
+    counts = []
+    for seed in case["seeds"]:
+        for source, count in read_source_steps(logs[f"seed_{seed}"]).items():
+            if abs(count - expected) > STEP_SLACK:
+                raise CheckError(f"{source} of seed_{seed} changed {count:.0f} times over "
+                                 f"{start * 1e6:g} to {stop * 1e6:g} us, not {expected:.0f}")
+            counts.append(count)
+    return {"min": min(counts), "max": max(counts), "expected": expected}
 
 
 def noise_statistics(differences):
@@ -354,9 +407,10 @@ def fail(message):
 
 def run_calibration(work, header):
     jobs = []
-    for name, seed, late, stop in CALIBRATION_RUNS:
+    for name, seed, late, span, start in CALIBRATION_RUNS:
         deck = compose(CALIBRATION, header, seed=seed, late_seed=late,
-                       lines=[(".csparam tstop", f".csparam tstop = {stop}")])
+                       lines=[(".param ts=", f".param {source_settings(start)}"),
+                              ("tran ", f"tran 50n {start + span:.9e} {start:.15e} 0.5u")])
         jobs.append((work / "calibration" / name, name, deck))
     return jobs
 
@@ -369,7 +423,7 @@ def measure_calibration(work, logs):
                                               for text in match.groups())
     expected = density * resistance / (4 * capacitance)
     outputs = {}
-    for name, _, _, _ in CALIBRATION_RUNS:
+    for name, _, _, _, _ in CALIBRATION_RUNS:
         time, (out,) = read_wrdata(work / "calibration" / name / "calibration.dat", 1)
         outputs[name] = (time, out)
 
@@ -384,6 +438,15 @@ def measure_calibration(work, logs):
     late = outputs["late_c"][1] - outputs["late_d"][1]
     correlation = float(np.corrcoef(kept["seed_a"], kept["seed_b"])[0, 1])
     tau = resistance * capacitance
+
+    # Compare the delayed source with the same seed from zero
+    time, out = outputs["seed_a_delayed"]
+    undelayed = outputs["seed_a"][1]
+    if len(out) != len(undelayed) or abs(time[0] - NOISE_START) > 1e-3 * GRID:
+        raise CheckError(f"the delayed calibration run holds {len(out)} points from {time[0] * 1e6:.4f} us, "
+                         f"not {len(undelayed)} from {NOISE_START * 1e6:.4f} us")
+    delayed = calibration_statistics({"seed_a_delayed": out[time >= NOISE_START + CALIBRATION_SETTLE]},
+                                     expected)
     return {
         "density": density, "step": step, "resistance": resistance, "capacitance": capacitance,
         "expected_uv": math.sqrt(expected) * 1e6,
@@ -395,6 +458,8 @@ def measure_calibration(work, logs):
         "repeat_max_uv": float(np.max(np.abs(same))) * 1e6,
         "seed_corr": correlation,
         "late_max_uv": float(np.max(np.abs(late))) * 1e6,
+        "delayed_ratio": delayed["ratio"], "delayed_ratio_err": delayed["ratio_err"],
+        "delayed_max_uv": float(np.max(np.abs(out - undelayed))) * 1e6,
     }
 
 
@@ -416,16 +481,20 @@ def run_transients(work, header, netlist, sigmas):
     jobs = []
     settings = " ".join(f"sigma_{device}={sigmas[device]:.6e}" for device in DEVICES)
     quiet = " ".join(f"sigma_{device}=0" for device in DEVICES)
-    stop = f".csparam tstop = {PERIODS * PERIOD * 1e6:g}u"
     for case in CASES:
+        start, stop = saved_span(case["periods"])
         runs = [(f"quiet_{case['name']}", case["quiet"], quiet)]
         runs += [(f"seed_{seed}", seed, settings) for seed in case["seeds"]]
         for name, seed, sources in runs:
-            line = f".param dc_f={case['dc']:g} ts={TS:g} {sources}"
+            line = f".param dc_f={case['dc']:g} {source_settings(NOISE_START)} {sources}"
             deck = compose(TRANSIENT, header, netlist, seed=seed,
-                           lines=[(".param dc_f=", line), (".csparam tstop", stop)])
-            jobs.append((work / "transient" / name, name, deck))
-    return jobs
+                           lines=[(".param dc_f=", line),
+                                  (".csparam tstop", f".csparam tstop = {stop * 1e6:g}u"),
+                                  (".csparam tstart", f".csparam tstart = {start * 1e6:g}u")])
+            jobs.append((stop, (work / "transient" / name, name, deck)))
+
+    # Start the longest runs first so that the pool ends together
+    return [job for _, job in sorted(jobs, key=lambda item: -item[0])]
 
 
 def read_transient(work, name):
@@ -435,13 +504,21 @@ def read_transient(work, name):
 
 def measure_case(work, case):
     time, quiet = read_transient(work, f"quiet_{case['name']}")
-    samples = sample_instants()
-    resets = reset_instants()
+    samples = sample_instants(case["periods"])
+    resets = reset_instants(case["periods"])
     quiet_out = sample_at(time, quiet["out"], samples)
     vp = float(np.mean(sample_at(time, quiet["exc"], resets) - sample_at(time, quiet["exc"], samples)))
     cf = float(np.mean(sample_at(time, quiet["c_f"], samples))) * 1e-12
     if vp <= 0 or cf <= 0:
         raise CheckError(f"VP of {vp} V or Cf of {cf} F in quiet_{case['name']}")
+
+    # Check that the references have settled before the first kept period
+    moves = {}
+    for reference in ("vcm", "vrefp"):
+        moves[reference] = max(reference_move(time, quiet[reference], instants) for instants in (resets, samples))
+        if moves[reference] > REFERENCE_LIMIT:
+            raise CheckError(f"{reference.upper()} moves by {moves[reference] * 1e6:.2f} uV over the kept "
+                             f"periods of quiet_{case['name']}, more than {REFERENCE_LIMIT * 1e6:g} uV")
 
     differences = {}
     for seed in case["seeds"]:
@@ -457,12 +534,15 @@ def measure_case(work, case):
         nodes["vss"] = 0.0
         points[phase] = nodes
     return {"vp": vp, "cf": cf, "stats": statistics, "points": points,
-            "quiet_out": float(np.mean(quiet_out))}
+            "quiet_out": float(np.mean(quiet_out)), "moves": moves}
 
 
 # report
 
-def table_lines(calibration, held, held_devices, densities, transient_densities, cases, temperature, sigmas):
+def table_lines(calibration, held, held_devices, densities, transient_densities, cases, temperature, sigmas,
+                cpu_hours):
+    kept = " and ".join(f"{case['periods']} periods at {case['label']}" for case, _ in cases)
+    runs = sum(1 + len(case["seeds"]) for case, _ in cases)
     lines = [
         "The OTA first stage (M1 and M2 of the input pair, M3 and M4 of the mirror) gets a seeded "
         "white current source across each channel, drain to source, sized from that device's own "
@@ -471,9 +551,13 @@ def table_lines(calibration, held, held_devices, densities, transient_densities,
         "through its 50 ohm source). OUT is sampled 10 ns before CLK rises, and the run with the "
         "sources at zero is subtracted, so only the noise of these four devices remains.",
         "",
-        f"Runs: {PERIODS} periods each with the first {DISCARD} dropped while VCM recovers, "
-        f"source step TS = {TS * 1e9:g} ns, seeds given with `.option seed` ahead of the header "
-        f"(ngspice keeps the first seed it reads). Step control is the header's reltol of 1e-4.",
+        f"Runs: CLK holds reset until {CLOCK_START * 1e6:g} us while VCM and VREFP settle, and the "
+        f"samples are kept from the end of integrate {FIRST_KEPT} ({sample_instants(1)[0] * 1e6:g} us) on. "
+        f"Each run keeps {kept}. The sources start at {NOISE_START * 1e6:.4f} us, 0.5 ns before CLK "
+        f"falls, so the quiet reset runs at the 0.5 us maximum step. Source step TS = {TS * 1e9:g} ns, "
+        f"seeds given with `.option seed` ahead of the header (ngspice keeps the first seed it reads). "
+        f"Step control is the header's reltol of 1e-4. The check took {cpu_hours:.2f} CPU hours, "
+        f"most of them in its {runs} runs of the whole readout.",
         "",
         "Not run here: flicker noise, every other device (tail, second stage, nulling resistor, "
         "switches, bias, drivers, references), kT/C of the switches, the extracted core, any "
@@ -488,7 +572,9 @@ def table_lines(calibration, held, held_devices, densities, transient_densities,
         f"TS = {calibration['step'] * 1e9:g} ns. The variance must be S_i R / (4 C), "
         f"{calibration['expected_uv']:.3f} uV rms. Two seeds give {calibration['samples']} samples "
         f"{calibration['grid'] * 1e9:.0f} ns apart after the first 10 us, {calibration['span_tau']:.0f} RC "
-        f"in all, and the error comes from {calibration['batches']} batch means.",
+        f"in all, and the error comes from {calibration['batches']} batch means. A third run repeats "
+        f"seed 501 with the source started at {NOISE_START * 1e6:.4f} us, as in the transient, and must "
+        f"trace the waveform of seed 501 from zero, shifted by that delay.",
         "",
         "| Result | Value |",
         "|---|---|",
@@ -501,6 +587,10 @@ def table_lines(calibration, held, held_devices, densities, transient_densities,
         f"| correlation of seeds 501 and 502 | {calibration['seed_corr']:.4f} |",
         f"| largest difference, seed 501 run twice | {calibration['repeat_max_uv']:.3g} uV |",
         f"| largest difference, seeds 503 and 504 after the header | {calibration['late_max_uv']:.3g} uV |",
+        f"| seed 501 started at {NOISE_START * 1e6:.4f} us, over expected variance | "
+        f"{calibration['delayed_ratio']:.4f} +- {calibration['delayed_ratio_err']:.4f} |",
+        f"| largest difference, seed 501 started at {NOISE_START * 1e6:.4f} us and at zero | "
+        f"{calibration['delayed_max_uv']:.3g} uV |",
         "",
         "Device densities",
         "",
@@ -559,6 +649,25 @@ def table_lines(calibration, held, held_devices, densities, transient_densities,
                          f"{nodes['o1']:.4f} | {nodes['n']:.4f} | {nodes['out']:.4f} | {change * 1e3:.2f} | {ratios} |")
     lines += [
         "",
+        "Source steps and references",
+        "",
+        "Every seeded source must change its value once per TS over the saved span of each run, "
+        "which shows that the delayed sources keep drawing to the end. VCM and VREFP are read in "
+        "the run with the sources at zero, at the end of each kept reset and at each sample, as the "
+        f"largest distance from their value in the last kept period. Neither may move by more than "
+        f"{REFERENCE_LIMIT * 1e6:g} uV.",
+        "",
+        "| Case | Kept periods | Saved span (us) | Steps of TS | Source changes per run | VCM move (uV) | VREFP move (uV) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for case, result in cases:
+        start, stop = saved_span(case["periods"])
+        steps = result["steps"]
+        lines.append(f"| {case['label']} | {case['periods']} | {start * 1e6:g} to {stop * 1e6:g} | "
+                     f"{steps['expected']:.0f} | {steps['min']:.0f} to {steps['max']:.0f} | "
+                     f"{result['moves']['vcm'] * 1e6:.3f} | {result['moves']['vrefp'] * 1e6:.3f} |")
+    lines += [
+        "",
         "Output noise",
         "",
         "Input-referred noise is sigma_out Cf / VP, with Cf read back from the deck (20 MIM units "
@@ -581,7 +690,7 @@ def table_lines(calibration, held, held_devices, densities, transient_densities,
     for case, result in cases:
         scale = result["cf"] / result["vp"] * 1e15
         for seed, rms in result["stats"]["per_run"].items():
-            lines.append(f"| {case['label']} | {seed} | {PERIODS - DISCARD} | {rms * 1e6:.2f} | {rms * scale:.4f} |")
+            lines.append(f"| {case['label']} | {seed} | {case['periods']} | {rms * 1e6:.2f} | {rms * scale:.4f} |")
     return lines
 
 
@@ -612,6 +721,9 @@ def main():
             raise CheckError("the same seed gave two different calibration runs")
         if abs(calibration["seed_corr"]) > 0.1:
             raise CheckError(f"seeds 501 and 502 correlate by {calibration['seed_corr']:.3f}")
+        if calibration["delayed_max_uv"] > 0.01 * calibration["expected_uv"]:
+            raise CheckError(f"seed 501 started at {NOISE_START * 1e6:.4f} us departs from seed 501 started "
+                             f"at zero by {calibration['delayed_max_uv']:.3g} uV")
         held, held_devices = read_operating_points(logs["op"])
 
         # Find each device's density at the held points
@@ -628,9 +740,13 @@ def main():
 
         # Run the whole readout, quiet and seeded
         count = sum(1 + len(case["seeds"]) for case in CASES)
-        print(f"noise_check: {count} transient runs of {PERIODS} periods, {PARALLEL} at a time", flush=True)
-        simulate_all(run_transients(work, header, netlist, sigmas))
-        cases = [(case, measure_case(work, case)) for case in CASES]
+        print(f"noise_check: {count} transient runs, {PARALLEL} at a time", flush=True)
+        logs = simulate_all(run_transients(work, header, netlist, sigmas))
+        cases = []
+        for case in CASES:
+            result = measure_case(work, case)
+            result["steps"] = check_source_steps(logs, case)
+            cases.append((case, result))
 
         # Find the densities at the transient's own operating points
         print("noise_check: device densities at the transient operating points", flush=True)
@@ -649,18 +765,25 @@ def main():
         _, bench = noise.estimate(work / f"estimate_{case['name']}", header, netlist, f"{case['dc']:g}")
         estimates[case["name"]] = bench["pair_mirror_thermal_ff"]
 
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_hours = (usage.ru_utime + usage.ru_stime) / 3600
+    print(f"noise_check: {cpu_hours:.2f} CPU hours", flush=True)
+
     lines = table_lines(calibration, held, held_devices, densities, transient_densities, cases,
-                        temperature, sigmas)
+                        temperature, sigmas, cpu_hours)
     lines += ["", "Against the noise bench (benches/noise.py), which weights the same channel "
-              "thermal noise of M1 to M4 by the frozen island charges:", "",
-              "| Die | Transient (fF) | Estimate (fF) | Estimate over transient | Within 15 % |",
-              "|---|---|---|---|---|"]
+              "thermal noise of M1 to M4 by the frozen island charges. The error of the ratio "
+              "is that of the transient rms.", "",
+              "| Die | Samples | Transient (fF) | Estimate (fF) | Estimate over transient | Within 15 % |",
+              "|---|---|---|---|---|---|"]
     for case, result in cases:
         scale = result["cf"] / result["vp"] * 1e15
-        measured = result["stats"]["rms"] * scale
+        stats = result["stats"]
+        measured = stats["rms"] * scale
         ratio = estimates[case["name"]] / measured
-        lines.append(f"| {case['label']} | {measured:.3f} +- {result['stats']['rms_err'] * scale:.3f} | "
-                     f"{estimates[case['name']]:.3f} | {ratio:.3f} | {'yes' if abs(ratio - 1) <= 0.15 else 'no'} |")
+        lines.append(f"| {case['label']} | {stats['samples']} | {measured:.3f} +- {stats['rms_err'] * scale:.3f} | "
+                     f"{estimates[case['name']]:.3f} | {ratio:.3f} +- {ratio * stats['rms_err'] / stats['rms']:.3f} | "
+                     f"{'yes' if abs(ratio - 1) <= 0.15 else 'no'} |")
     (work / TABLE).write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
 
@@ -670,6 +793,9 @@ def main():
         "cal_seed_corr": calibration["seed_corr"],
         "cal_repeat_max_uv": calibration["repeat_max_uv"],
         "cal_late_seed_max_uv": calibration["late_max_uv"],
+        "cal_delayed_ratio": calibration["delayed_ratio"],
+        "cal_delayed_ratio_err": calibration["delayed_ratio_err"],
+        "cal_delayed_max_uv": calibration["delayed_max_uv"],
     }
     for device in DEVICES:
         reset = densities["reset"][device]
@@ -687,10 +813,13 @@ def main():
         figures[f"samples{suffix}"] = stats["samples"]
         figures[f"lag1{suffix}"] = stats["lag1"]
         figures[f"vp{suffix}_v"] = result["vp"]
+        figures[f"vcm_move{suffix}_uv"] = result["moves"]["vcm"] * 1e6
+        figures[f"vrefp_move{suffix}_uv"] = result["moves"]["vrefp"] * 1e6
         for seed, rms in stats["per_run"].items():
             figures[f"seed{seed}_ff"] = rms * scale
         figures[f"estimate{suffix}_ff"] = estimates[case["name"]]
         figures[f"estimate_ratio{suffix}"] = estimates[case["name"]] / (stats["rms"] * scale)
+        figures[f"estimate_ratio{suffix}_err"] = figures[f"estimate_ratio{suffix}"] * stats["rms_err"] / stats["rms"]
     figures["cf_pf"] = cases[0][1]["cf"] * 1e12
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -14,7 +14,8 @@ import noise_check  # noqa: E402
 
 CHECK = CASES / "noise_check"
 GRID = noise_check.GRID
-STOP = noise_check.PERIODS * noise_check.PERIOD
+KEPT = 15
+START, STOP = noise_check.saved_span(KEPT)
 CF_PF = 5.0
 VP_V = 0.9
 
@@ -28,32 +29,45 @@ def phase_waveforms(time):
     return out, exc
 
 
-def write_run(folder, name, wrdata, noise=None):
+def write_run(folder, name, wrdata, noise=None, vcm=None):
     """One run folder; noise holds a value per kept period, held over the last 1 us of integrate."""
-    time = np.arange(0, STOP + GRID / 2, GRID)
+    time = np.arange(START, STOP + GRID / 2, GRID)
     out, exc = phase_waveforms(time)
     if noise is not None:
-        for instant, value in zip(noise_check.sample_instants(), noise):
+        for instant, value in zip(noise_check.sample_instants(KEPT), noise):
             out = out + np.where((time > instant - 1e-6) & (time <= instant + GRID / 2), value, 0.0)
     flat = np.ones_like(time)
+    if vcm is None:
+        vcm = 0.6 * flat
     path = folder / "transient" / name / "noise_check.dat"
     path.parent.mkdir(parents=True)
     wrdata(path, time, out, exc, CF_PF * flat, 0.69 * flat, 1.12 * flat, 0.55 * flat, 0.6 * flat,
-           0.6 * flat)
+           vcm, 0.9 * flat)
 
 
 def case(seeds):
-    return {"name": "0", "label": "dC = 0", "dc": 0.0, "quiet": 1000, "seeds": seeds}
+    return {"name": "0", "label": "dC = 0", "dc": 0.0, "quiet": 1000, "periods": KEPT, "seeds": seeds}
 
 
 def test_sample_instants():
-    samples = noise_check.sample_instants()
-    resets = noise_check.reset_instants()
-    kept = noise_check.PERIODS - noise_check.DISCARD
-    assert len(samples) == len(resets) == kept
-    assert samples[0] == pytest.approx((noise_check.DISCARD + 1) * 10e-6 - 10e-9)
-    assert samples[-1] == pytest.approx(noise_check.PERIODS * 10e-6 - 10e-9)
+    samples = noise_check.sample_instants(KEPT)
+    resets = noise_check.reset_instants(KEPT)
+    assert len(samples) == len(resets) == KEPT
+    assert samples[0] == pytest.approx(139.99e-6)
+    assert resets[0] == pytest.approx(134.99e-6)
+    assert samples[-1] == pytest.approx(139.99e-6 + (KEPT - 1) * 10e-6)
     assert np.allclose(samples - resets, 5e-6)
+    assert START == pytest.approx(130e-6)
+    assert STOP == pytest.approx(samples[-1] + 10e-9)
+
+
+def test_source_timing_on_binary_grid():
+    # ngspice adds td + n ts and takes td away again, which must come out exact
+    for value in (noise_check.TS, noise_check.NOISE_START):
+        scaled = value * 2.0 ** 63
+        assert scaled == math.floor(scaled)
+    assert noise_check.NOISE_START < noise_check.CLOCK_START
+    assert noise_check.source_settings(noise_check.NOISE_START) == "ts=2.000000000248331e-09 td=1.049995000000000e-04"
 
 
 def test_sample_at_interpolates():
@@ -76,7 +90,7 @@ def test_sparse_points_fail():
 
 
 def test_known_samples(tmp_path, wrdata):
-    kept = noise_check.PERIODS - noise_check.DISCARD
+    kept = KEPT
     draws = np.random.default_rng(3)
     noise = {seed: draws.normal(0, 50e-6, kept) for seed in (1, 2)}
     write_run(tmp_path, "quiet_0", wrdata)
@@ -94,10 +108,44 @@ def test_known_samples(tmp_path, wrdata):
     assert result["vp"] == pytest.approx(VP_V, rel=1e-9)
     assert result["cf"] == pytest.approx(CF_PF * 1e-12, rel=1e-9)
     assert result["points"]["integrate"]["out"] == pytest.approx(0.61, abs=1e-4)
+    assert result["moves"]["vcm"] == pytest.approx(0.0, abs=1e-12)
+    assert result["moves"]["vrefp"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settling_reference_fails(tmp_path, wrdata):
+    # VCM 20 uV short at 130 us, settling with 10 us, is 12.14 uV short at the first kept reset
+    time = np.arange(START, STOP + GRID / 2, GRID)
+    write_run(tmp_path, "quiet_0", wrdata, vcm=0.6 - 20e-6 * np.exp(-(time - START) / 10e-6))
+    write_run(tmp_path, "seed_1", wrdata)
+    with pytest.raises(noise_check.CheckError, match=r"VCM moves by 12\.14 uV"):
+        noise_check.measure_case(tmp_path, case([1]))
+
+
+def test_source_steps():
+    start, stop = noise_check.saved_span(KEPT)
+    expected = (stop - start) / noise_check.TS
+    log = "".join(f"source_steps {source} {expected + 1:.0f}\n" for source in noise_check.SOURCES)
+    steps = noise_check.check_source_steps({"seed_1": log, "seed_2": log}, case([1, 2]))
+    assert steps["min"] == steps["max"] == round(expected + 1)
+    assert steps["expected"] == pytest.approx(75000, abs=1)
+
+
+def test_stalled_source_fails():
+    log = "source_steps inm1 1\n" + "".join(f"source_steps {source} 75000\n" for source in noise_check.SOURCES[1:])
+    with pytest.raises(noise_check.CheckError, match="inm1 of seed_1 changed 1 times"):
+        noise_check.check_source_steps({"seed_1": log}, case([1]))
+
+
+def test_missing_step_count_fails():
+    log = "source_steps inm1 75000\nsource_steps inm2 \n"
+    with pytest.raises(noise_check.MeasureError, match="is not a number"):
+        noise_check.read_source_steps(log)
+    with pytest.raises(noise_check.CheckError, match="counted the steps"):
+        noise_check.read_source_steps("source_steps inm1 75000\n")
 
 
 def test_alternating_samples():
-    kept = noise_check.PERIODS - noise_check.DISCARD
+    kept = KEPT
     signs = np.where(np.arange(kept) % 2, -1.0, 1.0)
     stats = noise_check.noise_statistics({1: 20e-6 * signs, 2: -20e-6 * signs})
     assert stats["rms"] == pytest.approx(20e-6)
@@ -213,3 +261,27 @@ def test_missing_setting_fails(tmp_path):
     source.write_text("Title\n.end\n")
     with pytest.raises(noise_check.CheckError, match="expected one line"):
         noise_check.compose(source, "header.spice", lines=[(".csparam tstop", ".csparam tstop = 1m")])
+
+
+def test_calibration_decks(tmp_path):
+    decks = {name: deck for _, name, deck in noise_check.run_calibration(tmp_path, "/run/header.spice")}
+    delayed = decks["seed_a_delayed"].splitlines()
+    assert ".param ts=2.000000000248331e-09 td=1.049995000000000e-04" in delayed
+    assert "tran 50n 4.104999500e-03 1.049995000000000e-04 0.5u" in delayed
+    assert ".param ts=2.000000000248331e-09 td=0.000000000000000e+00" in decks["seed_a"].splitlines()
+
+
+def test_transient_decks(tmp_path):
+    sigmas = {device: 5e-8 for device in noise_check.DEVICES}
+    jobs = noise_check.run_transients(tmp_path, "/run/header.spice", "/run/cells.spice", sigmas)
+    names = [name for _, name, _ in jobs]
+    assert len(names) == sum(1 + len(case["seeds"]) for case in noise_check.CASES)
+    longest = max(noise_check.CASES, key=lambda case: case["periods"])
+    assert names[0] == f"quiet_{longest['name']}"
+    start, stop = noise_check.saved_span(longest["periods"])
+    lines = jobs[1][2].splitlines()
+    assert f".csparam tstart = {start * 1e6:g}u" in lines
+    assert f".csparam tstop = {stop * 1e6:g}u" in lines
+    assert any(line.startswith(".param dc_f=2e-12 ts=2.000000000248331e-09 td=1.049995000000000e-04 "
+                               "sigma_m1=5.000000e-08") for line in lines)
+    assert "Vclk clk_src 0 pulse({vdd} 0 105u 5n 5n 4.995u 10u)" in lines
