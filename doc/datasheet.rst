@@ -17,7 +17,7 @@ trim. The IP runs from one 1.8 V supply and a 100 kHz clock, and its drawn
 core takes 0.217 mm2.
 
 Every figure below names the run that made it. "CI" is the sign-off run of
-``.ci/run`` on a clean clone of commit 9e28fbc (README, Results), in which
+``.ci/run`` on a clean clone of commit 7dce69c (README, Results), in which
 the whole circuit runs with the extracted core (capacitance only) and the
 bias, phase generator and drivers as schematics. "Record" is a file under
 records/ written by a make target, and "model" is the Python model fitted to
@@ -84,43 +84,43 @@ for the offset over 30 mismatch samples at each corner.
      - Source
    * - Gain error, slope against VP/Cf
      - nine points over -2 pF to +2 pF
-     - -0.107
-     - -0.081
-     - -0.081
+     - -0.115
+     - -0.085
+     - -0.085
      - %
      - CI, transfer, extracted core
    * - Integral nonlinearity
      - nine points, least-squares line
-     - 0.008
-     - 0.008
-     - 0.022
+     - 0.007
+     - 0.007
+     - 0.054
      - mV
      - CI, transfer, extracted core
    * - Output offset, abs(mean) + 3 sigma
      - Cx at Cref, 30 samples
-     - 0.74
-     - 1.10
-     - 1.54
+     - 0.38
+     - 0.56
+     - 0.80
      - mV
      - CI, offset, extracted core
    * - Settling to 0.1 %
      - full-scale step into 35 pF
-     - 1.31
-     - 1.47
-     - 1.94
+     - 1.08
+     - 1.43
+     - 1.89
      - us
      - CI, settling, extracted core
    * - Input-referred noise per sample
      - estimate from .noise, die at Cref + 2 pF
-     - 0.79
+     - 0.80
      - 0.85
-     - 0.91
+     - 0.90
      - fF rms
-     - CI, noise, schematic core (extracted core 0.82, 0.88, 0.96)
+     - CI, noise, schematic core (extracted core 0.82, 0.89, 0.94)
    * - Droop
      - full-scale output, 100 us hold, both signs, references settled
+     - 0.0008
      - 0.0011
-     - 0.0012
      - 0.048
      - mV
      - records/corners.txt, extracted core
@@ -133,9 +133,9 @@ for the offset over 30 mismatch samples at each corner.
      - records/corners.txt, extracted core
    * - Phase margin
      - worse of the reset and integrate loops
-     - 83.4
-     - 85.5
-     - 90.2
+     - 83.0
+     - 83.9
+     - 87.9
      - deg
      - CI, stability, extracted core
    * - Start-up time
@@ -162,7 +162,7 @@ for the offset over 30 mismatch samples at each corner.
    * - Model agreement with the circuit
      - five points over -2 pF to +2 pF, tt
      -
-     - 0.047
+     - 0.053
      -
      - mV
      - CI, model bench, extracted core
@@ -191,7 +191,8 @@ Phase timing
 
 CLK high is the reset phase and CLK low the integrate phase. The phase
 generator derives every switch phase from CLK. The figures below are from
-its block bench on the schematic (records/blocks.txt).
+its block bench on the schematic, with each phase loaded by the core's own
+switch gates and wiring (records/blocks.txt).
 
 .. list-table::
    :header-rows: 1
@@ -203,34 +204,34 @@ its block bench on the schematic (records/blocks.txt).
      - ff_hot
      - Unit
    * - P1E falls ahead of P1, so S_AZ opens before S_X
-     - 92.6
-     - 135.0
-     - 71.3
+     - 93.0
+     - 135.5
+     - 71.6
      - ns
    * - the same lead in SENSE time constants
-     - 9.7
+     - 9.8
      - 6.4
      - 9.0
      -
    * - non-overlap from P1 falling to P2 rising
-     - 11.1
+     - 11.2
      - 16.4
-     - 8.7
+     - 8.8
      - ns
    * - non-overlap from P2 falling to P1 rising
-     - 65.0
+     - 65.1
      - 83.9
      - 56.8
      - ns
    * - DRV falls after P2 rises (start of the drive step)
-     - 36.9
-     - 46.2
-     - 32.9
+     - 37.2
+     - 46.6
+     - 33.1
      - ns
    * - DRV rises after the later of P1 and P1E (S_X and S_AZ closed)
-     - 10.5
-     - 15.5
-     - 8.2
+     - 10.7
+     - 15.8
+     - 8.4
      - ns
 
 A hold is the integrate phase with CLK held low. OUT is valid from the
@@ -250,10 +251,10 @@ self test" (section "Accuracy and resolution") rewritten for Cos in series
 with the amplifier input. ``benches/model.py`` fits its parameters at the
 corner from block runs on the extracted core and compares the model with the
 whole circuit at five points. At tt in the CI run the large-signal gain
-A0 is 78.0 dB above VCM and 76.5 dB below, Cin is 2.79 pF and
-2.36 pF, and the injected charge q_inj is 4.15 fC. The parameters are
+A0 is 78.7 dB above VCM and 76.7 dB below, Cin is 2.91 pF and
+2.31 pF, and the injected charge q_inj is 1.96 fC. The parameters are
 named in the design notes ("Model parameters"). In the CI run at tt the
-model's gain error is -0.082 % against the circuit's -0.081 %. On the core
+model's gain error is -0.078 % against the circuit's -0.085 %. On the core
 before the reset Miller bank, records/model_cps.txt found the circuit's gain
 error 0.007 % to 0.009 % more negative than the model's at both strays, a gap
 that the model does not explain.

@@ -852,10 +852,13 @@ With the references settled, one of the nine transfer points at ss_cold read
 0.67 V instead of 0.83 V. In that run DRV fell 25 ns before P1, so the drive
 step met S_X still closed. The release latch of the phase generator
 (drv_gate and drv_gate_b) flipped within a single 2 ns time step while none
-of its inputs moved, which no circuit does: its nodes had 1 fF each, and a
-step that long let the solver land on the other stable state. Other time
-steps (another maximum step, another integration method, trtol=1) moved the
-failure to another point instead of removing it. Each latch node now has
-10 fF (CH1 and CH2 in cells/phasegen.sch, to be drawn as MIM), after which
-the 27 transfer points at the three corners are all on their line, and the
-phase_order row keeps 8.3 ns at ff_hot.
+of its inputs moved, which no circuit does. The step came about 9 ns before
+P1 fell, while the slow P1 delay chain switched, and a latch that
+regenerates in about 0.1 ns has a second solution for a 2 ns implicit step,
+which the solver found. Another maximum step, another integration method and
+trtol=1 each moved the failure to another point instead of removing it, and
+10 fF on each latch node still let it happen in three periods of the
+power-up run at ss_cold. Each latch node now has 50 fF (CH1 and CH2 in
+cells/phasegen.sch, to be drawn as MIM), which slows DRV's edges by about
+a nanosecond. After that the transfer points at the three corners, the
+power-up runs and the CI run show no such period.

@@ -388,5 +388,9 @@ repeated here.
      - The noise check at dC = +2 pF had 45 samples, so a 15 % gap was
        within one sigma.
      - minor
-     - The +2 pF case of the noise check takes at least 200 samples.
-     - records/noise_check.txt.
+     - The +2 pF case of the noise check takes 200 samples (8 seeds of 25
+       kept periods), with the sources started just before the clock, once
+       the references have settled.
+     - records/noise_check.txt: the transient and the estimate agree within
+       15 % in both cases. The record ran on the phase generator before its
+       latch hold capacitors, which no noise source touches. Met.

@@ -39,7 +39,7 @@ changes from the published 3 um design are in the port note
 ## Results
 
 Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
-commit 9e28fbc with an empty HOME, on 2026-12-25. The whole-circuit rows run
+commit 7dce69c with an empty HOME, on 2026-12-25. The whole-circuit rows run
 on the extracted core (capacitance only) with the bias, phase generator and
 drivers as schematics. signoff words such a row "met on the schematic",
 because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
@@ -47,7 +47,7 @@ samples. Noise is an estimate from .noise of three held configurations, with
 the charge that each switch opening freezes on the N and SENSE islands
 referred to the input by the charge balance of integrate, on the schematic
 core as the specification states. The bench prints the extracted core's
-figure beside it (0.88, 0.82 and 0.96 fF). ngspice has no periodic noise
+figure beside it (0.89, 0.82 and 0.94 fF). ngspice has no periodic noise
 analysis and its devices are silent in transient, so records/noise_check.txt
 checks the estimate with a transient run of seeded sources. The datasheet
 (doc/datasheet.rst) adds the corners that the rows leave out and the model's
@@ -55,25 +55,25 @@ records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.081 % | | | met |
-| function, gain error | -1 % to 1 % | -0.081 % | -0.085 % | -0.107 % | met |
-| offset | -2 mV to 2 mV | 1.10 mV | 0.74 mV | 1.54 mV | met |
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.085 % | | | met |
+| function, gain error | -1 % to 1 % | -0.085 % | -0.085 % | -0.115 % | met |
+| offset | -2 mV to 2 mV | 0.56 mV | 0.38 mV | 0.80 mV | met |
 | offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
-| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.008 mV | 0.008 mV | 0.022 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.47 us | 1.94 us | 1.31 us | met |
-| noise, input-referred per sample (estimate, schematic) | at most 1 fF | 0.85 fF | 0.79 fF | 0.91 fF | met |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.007 mV | 0.007 mV | 0.054 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.43 us | 1.89 us | 1.08 us | met |
+| noise, input-referred per sample (estimate, schematic) | at most 1 fF | 0.85 fF | 0.80 fF | 0.90 fF | met |
 | noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
-| droop, full-scale output over a 100 us hold, both signs | at most 0.5 mV | | | 0.338 mV | met |
+| droop, full-scale output over a 100 us hold, both signs, references settled | at most 0.5 mV | | | 0.048 mV | met |
 | supply_current, mean VDD current | at most 400 uA | 364 uA | | | met |
-| stability, worse of the reset and integrate loops | at least 60 deg | 85.5 deg | 83.4 deg | 90.2 deg | met |
+| stability, worse of the reset and integrate loops | at least 60 deg | 83.9 deg | 83.0 deg | 87.9 deg | met |
 | startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.2 and 8.8 us | 1.4 and 7.3 us | met |
-| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.047 mV | | | met |
+| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.053 mV | | | met |
 | logic_bench, failed checks of the range_fsm testbench | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_routing, violations after detailed routing | 0 | 0 | | | met |
 | flow_setup, worst setup slack at slow and fast with 5 % derate | at least 0 ns | 1995.6 ns | | | met |
 | flow_hold, worst hold slack at slow and fast with 5 % derate | at least 0 ns | 0.316 ns | | | met |
-| phase_order, DRV rises after S_X and S_AZ have closed (own row) | at least 5 ns | 10.5 ns | 15.5 ns | 8.2 ns | met |
+| phase_order, DRV rises after S_X and S_AZ have closed (own row) | at least 5 ns | 10.7 ns | 15.8 ns | 8.4 ns | met |
 
 The logic and flow rows have no analog corner. They are printed under tt.
 
@@ -81,8 +81,25 @@ The drawn core has its own configuration, signoff/core.toml, which ended in
 SIGNOFF PASS in the same run: zero DRC errors in Magic's full rules and in
 the kit's KLayout deck, an LVS match, capacitance extraction, and the
 settling of the core alone with phases through real edges (core_settling,
-at most 2.5 us) at 1.49 us at tt, 1.38 us at ss_cold and 1.58 us at ff_hot
+at most 2.5 us) at 1.46 us at tt, 1.35 us at ss_cold and 1.53 us at ff_hot
 on the extracted core.
+
+The worst process skew of the hold, fast nfet and slow pfet at 85 C and
+1.98 V, has a configuration of its own, signoff/skew.toml. Its droop_skew
+row holds the specification's droop limit there and read 0.059 mV, and it
+ended in SIGNOFF PASS in the same run. records/droop.txt,
+records/droop_scaling.txt and records/droop_mismatch.txt add the other
+skews, the junction leakage on N doubled and halved, and twelve mismatch
+samples at ff_hot and at that skew, all under 0.15 mV.
+
+Every whole-circuit bench ramps VCM and VREFP with VDD, holds CLK in reset
+until 105 us, and takes its figure once both references have settled, and
+prints how far they still move (vcm_move_uv and vrefp_move_uv, or a
+reference_move line for each transfer point). In the CI run they moved by
+at most 2.6 uV and 5.0 uV over the period before a transfer or offset
+sample, and by 0.1 uV and 0.7 uV over the droop hold. VREFP moves 11.7 uV
+over the settling bench's step, which is the charge that the core itself
+draws at the drive edge.
 
 The four planted faults were caught in that run: the disconnected bias
 start-up branch (startup row), the bias resistor at half its length (supply
@@ -143,7 +160,7 @@ measurement scripts and the model (a few seconds), type
 test (a second), and `make flow` takes range_fsm through the OpenROAD flow
 (about a minute and a half).
 
-CI (`.ci/run`, about 30 minutes on eight cores) checks that every tool it uses is installed, installs the Python
+CI (`.ci/run`, about 15 minutes on eight cores) checks that every tool it uses is installed, installs the Python
 packages, builds the netlists, draws and extracts the core, runs `make test`,
 runs `signoff run` whole on every configuration in signoff/ and prints
 signoff/pending. A configuration is signed off only when the last line of
@@ -241,29 +258,36 @@ power-up and model records on the extracted core, and the coupling and MIM unit 
 | make plots | records/plots.txt | where the transfer, settling and noise plots came from |
 
 At the four crossings every block works, and the startup, stability and
-noise benches hold their rows: the noise is 0.97 fF at most, at fast devices
+noise benches hold their rows: the noise is 0.98 fF at most, at fast devices
 with high passives and 85 C, where the larger sense capacitance raises the
-kT/C of SENSE, and the worse loop keeps 80.5 deg. DRV returns 8.2 ns or more
+kT/C of SENSE, and the worse loop keeps 79.5 deg. DRV returns 8.35 ns or more
 after S_X and S_AZ have closed. The OTA's least gain over 0.15 V to 1.15 V
-is 63.0 dB at ff_hot and 65.1 dB at fast and hot with 1.62 V, under the
-70 dB of its budget since the input pair was shortened to L = 1, and the INL
-row that the budget serves is met with a wide margin.
+is 57.5 dB at ff_hot (records/blocks.txt) and 60.9 dB at fast and hot with
+1.62 V, at the 0.15 V end, where the second stage nears the edge of
+saturation. That is under the 70 dB of its budget, and the INL row that the
+budget serves is met with a wide margin.
 
 ## Run time
 
-The whole CI run (`.ci/run` on a clean clone of commit 9e28fbc with an
+The whole CI run (`.ci/run` on a clean clone of commit 7dce69c with an
 empty HOME, including the package installation, the netlist build, the
-layout and its extraction, the unit tests and `signoff run` of both
+layout and its extraction, the unit tests and `signoff run` of the three
 configurations with every corner, 30 mismatch samples per corner, the model,
 the logic bench, the OpenROAD flow and the four planted faults) took
-29 min 4 s of wall time and 187 min of CPU time on this 8-core machine on
-2026-12-25, while one record target ran beside it on a single core. Both
-configurations ended in SIGNOFF PASS.
+13 min 33 s of wall time and 86 min of CPU time (5143 s of user and system
+time, from `/usr/bin/time -v`) on this 8-core machine on 2026-12-25, while
+record targets ran beside it at low priority. All three configurations
+ended in SIGNOFF PASS. On two cores the same CPU time comes to about
+45 minutes.
 
-One whole-circuit clock period (10 us) with the extracted core takes about
-12 s of CPU time in ngspice 45 on one thread. The model bench runs its
-eleven simulations three at a time in about three minutes, and the flow
-takes about a minute and a half on two cores.
+The settled references cost little CPU time. Each whole-circuit run holds
+reset for 105 us, which ngspice takes in steps of up to 0.5 us, and then
+clocks four periods: an offset run takes about 35 s of CPU time on one
+thread, against about 60 s for the five periods from power-up that the
+benches ran before. The 90 runs of the offset row are about half of the
+CI run's CPU time. The droop_skew row of signoff/skew.toml adds about 70 s,
+and the model bench runs its eleven simulations three at a time in about
+three minutes.
 
 ## Documents
 
