@@ -17,7 +17,7 @@ trim. The IP runs from one 1.8 V supply and a 100 kHz clock, and its drawn
 core takes 0.217 mm2.
 
 Every figure below names the run that made it. "CI" is the sign-off run of
-``.ci/run`` on a clean clone of commit 7dce69c (README, Results), in which
+``.ci/run`` on a clean clone of commit 2416cbd (README, Results), in which
 the whole circuit runs with the extracted core (capacitance only) and the
 bias, phase generator and drivers as schematics. "Record" is a file under
 records/ written by a make target, and "model" is the Python model fitted to
@@ -84,30 +84,30 @@ for the offset over 30 mismatch samples at each corner.
      - Source
    * - Gain error, slope against VP/Cf
      - nine points over -2 pF to +2 pF
-     - -0.115
-     - -0.085
-     - -0.085
+     - -0.113
+     - -0.084
+     - -0.084
      - %
      - CI, transfer, extracted core
    * - Integral nonlinearity
      - nine points, least-squares line
-     - 0.007
-     - 0.007
-     - 0.054
+     - 0.006
+     - 0.006
+     - 0.051
      - mV
      - CI, transfer, extracted core
    * - Output offset, abs(mean) + 3 sigma
      - Cx at Cref, 30 samples
-     - 0.38
+     - 0.39
      - 0.56
-     - 0.80
+     - 0.81
      - mV
      - CI, offset, extracted core
    * - Settling to 0.1 %
      - full-scale step into 35 pF
      - 1.08
      - 1.43
-     - 1.89
+     - 1.88
      - us
      - CI, settling, extracted core
    * - Input-referred noise per sample
@@ -119,8 +119,8 @@ for the offset over 30 mismatch samples at each corner.
      - CI, noise, schematic core (extracted core 0.82, 0.89, 0.94)
    * - Droop
      - full-scale output, 100 us hold, both signs, references settled
-     - 0.0008
      - 0.0011
+     - 0.0012
      - 0.048
      - mV
      - records/corners.txt, extracted core
@@ -148,21 +148,21 @@ for the offset over 30 mismatch samples at each corner.
    * - Gain error change with stray
      - die stray from 0 to 20 pF, tt
      -
-     - -0.027
+     - -0.063
      -
      - %
-     - records/model_cps.txt, transistor runs on the core before the reset Miller bank; the model gives -0.029
+     - records/model_cps.txt, transistor runs on the extracted core; the model gives -0.055
    * - Output drift
      - -20 C to 85 C against 27 C, tt, 1.8 V
      -
      -
-     - 0.17
+     - 0.14
      - mV
-     - records/model_drift.txt, model fitted to the core before the reset Miller bank
+     - records/model_drift.txt, model fitted at each temperature on the extracted core
    * - Model agreement with the circuit
      - five points over -2 pF to +2 pF, tt
      -
-     - 0.053
+     - 0.068
      -
      - mV
      - CI, model bench, extracted core
@@ -224,14 +224,14 @@ switch gates and wiring (records/blocks.txt).
      - 56.8
      - ns
    * - DRV falls after P2 rises (start of the drive step)
-     - 37.2
-     - 46.6
-     - 33.1
+     - 38.0
+     - 47.9
+     - 33.7
      - ns
    * - DRV rises after the later of P1 and P1E (S_X and S_AZ closed)
-     - 10.7
-     - 15.8
-     - 8.4
+     - 11.3
+     - 16.8
+     - 8.8
      - ns
 
 A hold is the integrate phase with CLK held low. OUT is valid from the
@@ -252,12 +252,12 @@ with the amplifier input. ``benches/model.py`` fits its parameters at the
 corner from block runs on the extracted core and compares the model with the
 whole circuit at five points. At tt in the CI run the large-signal gain
 A0 is 78.7 dB above VCM and 76.7 dB below, Cin is 2.91 pF and
-2.31 pF, and the injected charge q_inj is 1.96 fC. The parameters are
+2.31 pF, and the injected charge q_inj is 2.03 fC. The parameters are
 named in the design notes ("Model parameters"). In the CI run at tt the
-model's gain error is -0.078 % against the circuit's -0.085 %. On the core
-before the reset Miller bank, records/model_cps.txt found the circuit's gain
-error 0.007 % to 0.009 % more negative than the model's at both strays, a gap
-that the model does not explain.
+model's gain error is -0.078 % against the circuit's -0.084 %, and
+records/model_cps.txt finds the circuit's gain error 0.005 % to 0.013 % more
+negative than the model's at 0 and 20 pF of stray, a gap that the model does
+not explain.
 
 Typical curves
 --------------
@@ -332,7 +332,7 @@ period.
 Stray capacitance
 ~~~~~~~~~~~~~~~~~
 
-Stray capacitance on SENSE raises the finite-gain error by about 0.0014 %
+Stray capacitance on SENSE raises the finite-gain error by about 0.003 %
 per pF (records/model_cps.txt). The gain figures above assume 10 pF. Keep
 the bond pad and the trace to SENSE small, and shield SENSE with VCM or
 ground rather than with a switching net, because charge coupled into SENSE

@@ -39,7 +39,7 @@ changes from the published 3 um design are in the port note
 ## Results
 
 Every figure below comes from `signoff run` in `.ci/run` on a clean clone of
-commit 7dce69c with an empty HOME, on 2026-12-25. The whole-circuit rows run
+commit 2416cbd with an empty HOME, on 2026-12-25. The whole-circuit rows run
 on the extracted core (capacitance only) with the bias, phase generator and
 drivers as schematics. signoff words such a row "met on the schematic",
 because not every cell is drawn. Offset is |mean| + 3 sigma of 30 mismatch
@@ -55,25 +55,25 @@ records.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.085 % | | | met |
-| function, gain error | -1 % to 1 % | -0.085 % | -0.085 % | -0.115 % | met |
-| offset | -2 mV to 2 mV | 0.56 mV | 0.38 mV | 0.80 mV | met |
+| function_tt, gain error at typical | -0.5 % to 0.5 % | -0.084 % | | | met |
+| function, gain error | -1 % to 1 % | -0.084 % | -0.085 % | -0.113 % | met |
+| offset | -2 mV to 2 mV | 0.56 mV | 0.39 mV | 0.81 mV | met |
 | offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
-| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.007 mV | 0.007 mV | 0.054 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.43 us | 1.89 us | 1.08 us | met |
+| inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.006 mV | 0.006 mV | 0.051 mV | met |
+| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.43 us | 1.88 us | 1.08 us | met |
 | noise, input-referred per sample (estimate, schematic) | at most 1 fF | 0.85 fF | 0.80 fF | 0.90 fF | met |
 | noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
 | droop, full-scale output over a 100 us hold, both signs, references settled | at most 0.5 mV | | | 0.048 mV | met |
 | supply_current, mean VDD current | at most 400 uA | 364 uA | | | met |
 | stability, worse of the reset and integrate loops | at least 60 deg | 83.9 deg | 83.0 deg | 87.9 deg | met |
 | startup, 1 us and 100 us VDD ramps | at most 20 us | 1.1 and 6.2 us | 0.2 and 8.8 us | 1.4 and 7.3 us | met |
-| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.053 mV | | | met |
+| model_agreement, model against the whole circuit at five points | at most 1 mV | 0.068 mV | | | met |
 | logic_bench, failed checks of the range_fsm testbench | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
 | flow_routing, violations after detailed routing | 0 | 0 | | | met |
 | flow_setup, worst setup slack at slow and fast with 5 % derate | at least 0 ns | 1995.6 ns | | | met |
 | flow_hold, worst hold slack at slow and fast with 5 % derate | at least 0 ns | 0.316 ns | | | met |
-| phase_order, DRV rises after S_X and S_AZ have closed (own row) | at least 5 ns | 10.7 ns | 15.8 ns | 8.4 ns | met |
+| phase_order, DRV rises after S_X and S_AZ have closed (own row) | at least 5 ns | 11.3 ns | 16.8 ns | 8.8 ns | met |
 
 The logic and flow rows have no analog corner. They are printed under tt.
 
@@ -96,8 +96,8 @@ Every whole-circuit bench ramps VCM and VREFP with VDD, holds CLK in reset
 until 105 us, and takes its figure once both references have settled, and
 prints how far they still move (vcm_move_uv and vrefp_move_uv, or a
 reference_move line for each transfer point). In the CI run they moved by
-at most 2.6 uV and 5.0 uV over the period before a transfer or offset
-sample, and by 0.1 uV and 0.7 uV over the droop hold. VREFP moves 11.7 uV
+at most 1.8 uV and 5.0 uV over the period before a transfer or offset
+sample, and by 0.1 uV and 0.6 uV over the droop hold. VREFP moves 11.8 uV
 over the settling bench's step, which is the charge that the core itself
 draws at the drive edge.
 
@@ -260,7 +260,7 @@ power-up and model records on the extracted core, and the coupling and MIM unit 
 At the four crossings every block works, and the startup, stability and
 noise benches hold their rows: the noise is 0.98 fF at most, at fast devices
 with high passives and 85 C, where the larger sense capacitance raises the
-kT/C of SENSE, and the worse loop keeps 79.5 deg. DRV returns 8.35 ns or more
+kT/C of SENSE, and the worse loop keeps 79.5 deg. DRV returns 8.8 ns or more
 after S_X and S_AZ have closed. The OTA's least gain over 0.15 V to 1.15 V
 is 57.5 dB at ff_hot (records/blocks.txt) and 60.9 dB at fast and hot with
 1.62 V, at the 0.15 V end, where the second stage nears the edge of
@@ -269,16 +269,16 @@ budget serves is met with a wide margin.
 
 ## Run time
 
-The whole CI run (`.ci/run` on a clean clone of commit 7dce69c with an
+The whole CI run (`.ci/run` on a clean clone of commit 2416cbd with an
 empty HOME, including the package installation, the netlist build, the
 layout and its extraction, the unit tests and `signoff run` of the three
 configurations with every corner, 30 mismatch samples per corner, the model,
 the logic bench, the OpenROAD flow and the four planted faults) took
-13 min 33 s of wall time and 86 min of CPU time (5143 s of user and system
+12 min 36 s of wall time and 78 min of CPU time (4695 s of user and system
 time, from `/usr/bin/time -v`) on this 8-core machine on 2026-12-25, while
 record targets ran beside it at low priority. All three configurations
 ended in SIGNOFF PASS. On two cores the same CPU time comes to about
-45 minutes.
+40 minutes.
 
 The settled references cost little CPU time. Each whole-circuit run holds
 reset for 105 us, which ngspice takes in steps of up to 0.5 us, and then
