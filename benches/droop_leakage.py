@@ -44,12 +44,7 @@ def number(text):
 
 def core_junctions(netlist):
     """Each drain or source of a core transistor on N or SENSE."""
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(netlist)
     start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+core\s", line, re.I)), None)
     if start is None:
         fail("no .subckt core in the netlist")
