@@ -115,6 +115,8 @@ in signoff/pending, which CI prints:
   holds.
 - Magic's extraction overstates the junction areas of nets with several
   devices (a tool: row).
+- The autoranging Cf bank and its two comparators, which the specification
+  leaves to later work, are not built. range_fsm, which will drive them, is.
 
 Magic's rules count the metal4 over metal3 under each MIM top plate as
 coupling between the plates, although the top plate shields it. The sign-off
