@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Readout model, fitted to block runs and held against the whole circuit."""
+"""Readout model, fitted to block runs and whole-circuit runs and held against the whole circuit."""
 import argparse
 import math
 import os
@@ -312,7 +312,7 @@ def noise_deck(context):
 def main():
     parser = argparse.ArgumentParser(description="Fit the readout model and hold it against the circuit.")
     parser.add_argument("--fit-only", action="store_true",
-                        help="run the block runs and fit, without the whole-circuit points")
+                        help="run the fitting runs and fit, without the five agreement points")
     arguments = parser.parse_args()
     points = () if arguments.fit_only else AGREEMENT_DC
 
@@ -326,7 +326,7 @@ def main():
           f"Cos {built['cos_wiring'] * 1e15:.1f} fF, other on SENSE {built['sense_other'] * 1e15:.1f} fF",
           flush=True)
 
-    # block runs and whole-circuit points, all independent
+    # block runs, whole-circuit fitting runs and agreement points, all independent
     jobs = {}
     for step in TEST_CHARGE_V:
         jobs[f"held_{'pos' if step < 0 else 'neg'}"] = HELD.format(step=step, **reset_nodes(netlist),
@@ -406,7 +406,8 @@ def main():
     parameters = parameters.replace(q_inj_c=brentq(offset_miss, -bound, bound, xtol=1e-22))
     model.write_parameters(parameters, work / "model_parameters.txt",
                            header=[f"fitted at {os.environ.get('SIGNOFF_CORNER', 'unknown corner')}, "
-                                   f"{temp_c:g} C, from the block runs of benches/model.py"])
+                                   f"{temp_c:g} C, from the block and whole-circuit runs "
+                                   "of benches/model.py"])
 
     # model against the whole circuit
     if points:

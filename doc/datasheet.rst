@@ -21,7 +21,7 @@ Every figure below names the run that made it. "CI" is the sign-off run of
 the whole circuit runs with the extracted core (capacitance only) and the
 bias, phase generator and drivers as schematics. "Record" is a file under
 records/ written by a make target, and "model" is the Python model fitted to
-block runs (model/readout_model.py).
+block runs and whole-circuit runs (model/readout_model.py).
 
 Pins
 ----
@@ -104,7 +104,7 @@ for the offset over 30 mismatch samples at each corner.
      - mV
      - CI, offset, extracted core
    * - Settling to 0.1 %
-     - full-scale step into 35 pF
+     - full-scale step into 35 pF, timed from EXC falling
      - 1.08
      - 1.43
      - 1.88
@@ -235,8 +235,9 @@ switch gates and wiring (records/blocks.txt).
      - ns
 
 A hold is the integrate phase with CLK held low. OUT is valid from the
-settling time after CLK falls until CLK rises, and the state of range_fsm
-changes on that rising edge.
+settling time after EXC falls (the drive step, which follows CLK falling by
+the phase delays in the table above and the driver's own delay) until CLK
+rises, and the state of range_fsm changes on that rising edge.
 
 Model
 -----
@@ -248,12 +249,13 @@ The model gives VOUT = VCM + [VP (Cx - Cref) + q_inj + i_leak t_int] /
 
 which is equation (4) of "A high-performance microflowmeter with built-in
 self test" (section "Accuracy and resolution") rewritten for Cos in series
-with the amplifier input. ``benches/model.py`` fits its parameters at the
-corner from block runs on the extracted core and compares the model with the
-whole circuit at five points. At tt in the CI run the large-signal gain
-A0 is 78.7 dB above VCM and 76.7 dB below, Cin is 2.91 pF and
-2.31 pF, and the injected charge q_inj is 2.03 fC. The parameters are
-named in the design notes ("Model parameters"). In the CI run at tt the
+with the amplifier input. ``benches/model.py`` fits A0, Cin and the noise
+terms at the corner from block runs on the extracted core, and takes q_inj
+and the leakage from whole-circuit runs, with q_inj solved so that the model
+meets the circuit at Cx = Cref. It compares the model with the whole circuit
+at five points. At tt in the CI run the large-signal gain A0 is 78.7 dB
+above VCM and 76.7 dB below, Cin is 2.91 pF and 2.31 pF, and the injected
+charge q_inj is 2.03 fC. The parameters are named in the design notes ("Model parameters"). In the CI run at tt the
 model's gain error is -0.078 % against the circuit's -0.084 %, and
 records/model_cps.txt finds the circuit's gain error 0.005 % to 0.013 % more
 negative than the model's at 0 and 20 pF of stray, a gap that the model does
@@ -393,3 +395,7 @@ What was not verified
 - range_fsm is timed with the flow's nominal parasitics at the slow and fast
   Liberty corners. The Cf bank and its comparators are not built.
 - The model's drift record covers the typical process only.
+- The model takes q_inj and the leakage from whole-circuit runs, not from
+  block runs as the specification asks, so its agreement with the circuit at
+  Cx = Cref holds by construction and model_agreement checks the gain terms,
+  not the injected charge.

@@ -448,9 +448,11 @@ Model parameters
 ----------------
 
 The model (model/readout_model.py) uses the parameters below, with the
-equations in its docstring. ``benches/model.py`` fits each one at the
-corner from a block run on the extracted core, and writes them to
-model_parameters.txt in its run folder.
+equations in its docstring. ``benches/model.py`` fits A0, Cin and the
+noise terms at the corner from block runs on the extracted core, and takes
+q_inj and the leakage from whole-circuit runs, with q_inj solved so that the
+model meets the circuit at Cx = Cref. It writes them to model_parameters.txt
+in its run folder.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +460,7 @@ model_parameters.txt in its run folder.
 
    * - Parameter
      - Meaning
-     - Block run
+     - Run
    * - cref_f, cf_f, cos_f
      - Cref, Cf and Cos as built
      - the corner's MIM unit times the unit count, plus the extracted
@@ -474,11 +476,13 @@ model_parameters.txt in its run folder.
        +-0.34 V, from the changes of OUT, N and SENSE
    * - q_inj_c
      - charge left on SENSE when the reset phase ends, referred to Cf
-     - reset held for 45 us with Cx at Cref, one integrate phase, sampled
-       at 49.99 us
+     - whole-circuit run: reset held for 145 us with Cx at Cref, one
+       integrate phase, sampled at 149.99 us, and q_inj solved so that the
+       model's VOUT at Cx = Cref equals that sample
    * - i_leak_pos_a, i_leak_neg_a, v_hold_pos_v, v_hold_neg_v
      - drift current on Cf at the two full-scale outputs, and those outputs
-     - hold of 100 us at dC = +-2 pF, from its second half
+     - whole-circuit run: hold at dC = +-2 pF from CLK falling at 145 us
+       to 249.99 us, from its last 50 us
    * - t_int_s
      - time from S_AZ opening to the sample
      - the clock of the benches (4.97 us)

@@ -6,10 +6,10 @@ circuit was drawn, and a second reading added the range_fsm case (R-1).
 The first whole circuit was then reviewed as a design review would read it
 (S-1 to S-7), and the work after it (noise attempt, drawn core, model,
 faults) by reading and hand calculation (S-8 to S-13), the drawn core,
-the model and the datasheet in the same way (S-14 to S-18), and the noise fix
-and the leakage on N (S-24 to S-30). Each finding is kept below
-with the run that covers it. "Met" means that the named run holds the limit
-at every corner it names. Figures are given in the README's results table
+the model and the datasheet in the same way (S-14 to S-18), the noise fix
+and the leakage on N (S-24 to S-30), and two statements of the documents
+(S-31). Each finding is kept below with the run that covers it. "Met"
+means that the named run holds the limit at every corner it names. Figures are given in the README's results table
 (from the CI sign-off run) and in the records under records/, and are not
 repeated here.
 
@@ -394,3 +394,10 @@ repeated here.
      - records/noise_check.txt: the transient and the estimate agree within
        15 % in both cases. The record ran on the phase generator before its
        latch hold capacitors, which no noise source touches. Met.
+   * - S-31
+     - OUT was said valid from CLK falling, not EXC falling, and every model
+       parameter to come from block runs.
+     - minor
+     - Datasheet, README and design notes corrected.
+     - settling row, timed from EXC (CI). q_inj and leakage from
+       whole-circuit runs: signoff/pending.

@@ -60,7 +60,7 @@ records.
 | offset | -2 mV to 2 mV | 0.56 mV | 0.39 mV | 0.81 mV | met |
 | offset_stretch | -0.5 mV to 0.5 mV | as above | | | stretch goal missed |
 | inl, nine points over -2 pF to +2 pF | at most 1.4 mV | 0.006 mV | 0.006 mV | 0.051 mV | met |
-| settling, 0.1 % of a full-scale step into 35 pF | at most 2.5 us | 1.43 us | 1.88 us | 1.08 us | met |
+| settling, 0.1 % of a full-scale step into 35 pF, timed from EXC falling | at most 2.5 us | 1.43 us | 1.88 us | 1.08 us | met |
 | noise, input-referred per sample (estimate, schematic) | at most 1 fF | 0.85 fF | 0.80 fF | 0.90 fF | met |
 | noise_stretch | at most 0.5 fF | as above | | | stretch goal missed |
 | droop, full-scale output over a 100 us hold, both signs, references settled | at most 0.5 mV | | | 0.048 mV | met |
